@@ -1,0 +1,80 @@
+# ------------------------------------------------------------------
+# Makefile    builds and checks the agate library
+# ------------------------------------------------------------------
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= $(error PDK_ROOT is not set)
+PDK        ?= sky130A
+PYTHON     ?= python3
+
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIG     := signoff/library.toml
+
+LOGIC      := agate_inv_1 agate_inv_4 agate_nand3_1 agate_nor3_1
+PHYSICAL   := agate_tap_1 agate_fill_1 agate_fill_2 agate_fill_4
+CELLS      := $(LOGIC) $(PHYSICAL)
+
+SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
+GDS        := $(CELLS:%=build/gds/%.gds)
+BUILT_LEF  := $(CELLS:%=build/lef/%.lef)
+LEF        := $(CELLS:%=lef/%.lef)
+EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
+
+# ==================================================================
+# Views
+# ==================================================================
+
+.PHONY: all schematics layouts lef extract signoff test check clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: schematics layouts lef extract
+
+schematics: $(SCHEMATICS)
+layouts: $(GDS)
+lef: $(LEF)
+extract: $(EXTRACTED)
+
+# xschem exits 1 with no netlist when several start together and HOME
+# lacks .xschem, so the folder is made first and undo kept in memory.
+# top_is_subckt makes the .subckt line live, in the symbol's pin order.
+# Make puts the stem only in the first % of a prerequisite, so the cell's
+# folder and file names are expanded a second time.
+.SECONDEXPANSION:
+build/schematic/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(abspath $(@D)) -N $(@F) $< > build/schematic/$*.xschem.log 2>&1
+	@test -s $@ || { cat build/schematic/$*.xschem.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ && ! grep -q 'IS MISSING' $@ || { echo "$@: no .subckt line or a symbol missing"; exit 1; }
+
+# One Magic run writes the cell's .mag, GDS and LEF
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl cells/agate_template.tcl
+	@mkdir -p build/mag build/gds build/lef
+	$(MAGIC) $< > build/mag/$*.magic.log 2>&1 < /dev/null || { cat build/mag/$*.magic.log; exit 1; }
+	@grep -q "^AGATE DRC 0$$" build/mag/$*.magic.log || { grep -A20 "^AGATE DRC" build/mag/$*.magic.log; exit 1; }
+	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+
+lef/%.lef: build/lef/%.lef
+	cp $< $@
+
+build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice $(CONFIG)
+	@mkdir -p $(@D)
+	signoff extract $(CONFIG) $* > build/extracted/$*.log 2>&1 || { cat build/extracted/$*.log; exit 1; }
+
+# ==================================================================
+# Checks
+# ==================================================================
+
+signoff: all
+	signoff run $(CONFIG)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: signoff test
+
+clean:
+	rm -rf build

@@ -1,0 +1,19 @@
+// ------------------------------------------------------------------
+// agate_fill_2.v    filler, 2 sites wide, no logic
+// ------------------------------------------------------------------
+
+`timescale 1ns/1ps
+`default_nettype none
+
+module agate_fill_2 (
+`ifdef USE_POWER_PINS
+    input  wire VGND,
+    input  wire VNB,
+    input  wire VPB,
+    input  wire VPWR
+`endif
+);
+
+endmodule
+
+`default_nettype wire

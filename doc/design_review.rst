@@ -1,0 +1,176 @@
+=============
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part
+in it and were given only the requirements and the plan. The search was
+split by kind of failure (ordinary operation, limits and mode changes,
+budgets). Concrete cases were worked through the plan with short ngspice 45
+runs at schematic level, the budgets were recomputed, and only faults that
+a failing case shows were reported. This gave ten findings (F1 to F10), and
+the plan was then fixed. A second review read the plan and the
+requirements without simulating and gave three more cases (S1 to S3). A
+change to the architecture is reviewed the same way before it is built.
+
+1. Findings
+===========
+
+The table gives each failing case with its severity, the fix or the reason
+for none, and the test or run that covers it. Where the covering part is
+not built yet, the work that will bring it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - F1
+     - At fs and 125 C, the three off ``pfet_01v8`` pull-ups of a NAND3
+       at L = 0.15 um leak enough to hold its low output at 0.446 V, so no
+       wordline asserts. A uniform L = 0.30 um cures that but leaves an
+       inverter's high at 0.395 V and a folded NOR3's at 0.280 V at sf
+       and -40 C.
+     - high
+     - Static levels are held from -40 C to 125 C at five process corners,
+       and the pull-up length is chosen per cell. The NAND3 pull-ups are
+       at L = 0.20 um instead of the planned 0.30 um. A ``levels`` run on
+       the schematic gave a high of 0.228 V at sf and -40 C with
+       L = 0.30 um and a low of 0.446 V at fs and 125 C with L = 0.15 um,
+       while L = 0.20 um gave about 0.495 V high and 8.6 mV low at the
+       same corners.
+     - The ``levels`` bench inside ``signoff run signoff/library.toml``,
+       on every landing.
+   * - F2
+     - Characterising the macro with one transient per grid point takes
+       about 512 settled windows of 1.3 s to 10 s each. That is 20 to 100
+       minutes a point and hours for a 3 by 3 grid at two corners.
+     - high
+     - Arcs are grouped into classes that share a path. Every arc is
+       simulated at its table's centre point and one arc of each class on
+       the whole grid, and the other entries are scaled from the class
+       table and labelled as scaled. The grid is at most 3 slews by
+       2 loads, and the work is split by class and corner.
+     - Not built yet. Comes with the macro's Liberty.
+   * - F3
+     - On 2 cores the budgeted steps add up to 83 minutes before the
+       macro's own sign-off, which must simulate at least 1,792 settled
+       edges.
+     - high
+     - The 2-core column is the design target. CI prints the core count
+       and the wall time of each step. An 8-row stub of the macro times
+       ``signoff run --only logic,arcs`` before the full macro Liberty is
+       written, and the budget is rebuilt from that figure.
+     - Step times and core count are printed by ``.ci/run`` now. The stub
+       timing is not built yet and comes with the macro's timing work.
+   * - F4
+     - A minimum-supply search by downward transient sweep needs 8 to 25
+       supplies of 128 vectors. It takes about 58 minutes at ss and over
+       2 hours at tt, past the bench's 30 minutes.
+     - high
+     - Operating points find the static floor, and transients only bisect
+       between it and 0.50 V. CI holds the macro at 0.50 V through
+       ``decode``, and the sweep is a make target.
+     - Not built yet. Comes with the vmin sweep.
+   * - F5
+     - At ss, -40 C and 0.50 V the hd inv_1 reaches 0.29 V of 0.45 V after
+       1 ms and the hd nor3_1 only 0.11 V. A search that only goes down
+       from 0.50 V gives no hd figure at ss.
+     - high
+     - A cell that fails at 0.50 V is searched upward to 1.80 V, and is
+       reported as above 1.80 V if it fails there too.
+     - Not built yet. Comes with the vmin sweep.
+   * - F6
+     - Verilog delays taken from tt (0.99 us) lie outside the ss tables
+       (97 us), and every cell is judged at both corners.
+     - high
+     - Each ``specify`` delay is a min:typ:max triple with typ from the tt
+       table and max from the ss table. The first leaf confirms with
+       ``signoff run --only liberty`` that the check reads it this way,
+       and a 'tool:' row records it if not.
+     - Not built yet. Comes with the leaf Liberty and Verilog timing.
+   * - F7
+     - The stack study's two benches were to agree within sampling error.
+       The spread figure from 300 samples has about 4.2% standard error,
+       so two correct benches would pass all 12 comparisons only about 1%
+       of the time.
+     - medium
+     - The two figures must agree within three combined standard errors,
+       each bootstrapped from its own bench's samples.
+     - Not built yet. Comes with the stack study.
+   * - F8
+     - ss at -40 C is not the slowest corner. A wordline asserts in
+       130 us at fs against 112 us at ss, and releases in 36.3 us at sf
+       against 30.6 us at ss.
+     - medium
+     - sf and fs at -40 C are characterised from a make target and
+       ``decode`` runs there too. The datasheet states that ss does not
+       bound them.
+     - Not built yet. Comes with the skew-corner Liberty and decode run.
+   * - F9
+     - A single tap at the start of a row reaches 14.9 um, not 28 um. The
+       predecoder rows (about 14.4 um) and the dual-port rows (about
+       20 um) would then break LU.2 and LU.3.
+     - medium
+     - Every diffusion lies within 14 um of a tap contact in its own row.
+       A row wider than 14 um gets a tap at each end, and taps are at most
+       28 um apart.
+     - Magic's full DRC in ``signoff run`` checks the latch-up rules on
+       every leaf placed between taps. The macro's rows are not built yet
+       and come with the macro layout.
+   * - F10
+     - The macro had no schematic, so ``signoff extract``, which matches
+       against one, could not write its netlist. ``decode``, the vmin
+       sweep and the Liberty then had nothing to simulate.
+     - medium
+     - The macro gets an xschem hierarchy (top, predecoder and row sheets)
+       written apart from the layout generator.
+     - Not built yet. Comes with the decoder schematic.
+   * - S1
+     - With ``en_n`` high and ``addr`` at 5, one edge sets ``addr`` to 6
+       and drives ``en_n`` low. The enable arrives through strong inverters
+       while ``pa_n[5]`` is still rising through one weak NAND3 pull-up
+       loaded by eight NOR3 inputs and 150 um of met2. ``wl_n[5]`` pulses
+       low before ``wl_n[6]`` asserts, and a write lands in row 5. A change
+       of ``addr`` while ``en_n`` is low does the same. ``decode`` looks
+       only at settled outputs, and combinational arcs give OpenSTA
+       nothing to check.
+     - high, because a row that was not addressed is overwritten and no
+       planned check sees it
+     - ``addr`` must be stable from before ``en_n`` falls until after it
+       rises, and the ``decode`` bench must fail on any pulse on an
+       unselected wordline. Both are written into the decoder's pending
+       row.
+     - Not built yet. Comes with the decoder macro and its ``decode``
+       bench.
+   * - S2
+     - Input poly contacts sit between the diffusions. Held 0.19 um from
+       a 0.52 um NMOS by licon.14, a contact spans at least 0.945 um to
+       1.115 um, and a PSDM strip starting at 1.045 um overlaps it by
+       0.07 um where licon.9 asks for 0.11 um of spacing. Magic models the
+       rule as 0.235 um from contact to P diffusion, so its DRC passes.
+     - high, because the implant mask breaks a foundry rule in every
+       logic cell and the DRC does not see it
+     - The PSDM strip starts at 1.230 um, which keeps 0.125 um of
+       enclosure around the P diffusion and 0.115 um to the contact. The
+       implant strips stop at the cell's top and bottom edges, so the
+       tap's swapped implants never overlap a neighbour's.
+     - The licon.9 spacing check in the project's tests, on each cell's
+       GDS.
+   * - S3
+     - The dual-port variant has no port table, select signal, enable
+       polarity or rule for a read and a write requested together. With
+       read address 5 and write address 9 both enabled either may win, so
+       the wrong row can be written. The AOI22 multiplexer inverts the
+       address, and taking its output as true turns address 5 into row 58.
+       No sign-off configuration holds the variant.
+     - medium, because the variant is not built and its pending row keeps
+       it out of every release until it has its own sign-off
+     - The variant gets a port and truth table that covers a read and a
+       write together, a Verilog model, and a sign-off configuration of its
+       own with LVS and an exhaustive ``decode`` over both ports. These are
+       listed in the dual-port pending row.
+     - Not built yet. Comes with the dual-port decoder.
