@@ -26,7 +26,7 @@ EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
 # Views
 # ==================================================================
 
-.PHONY: all schematics layouts lef extract signoff test check clean
+.PHONY: all schematics layouts lef extract signoff rules test check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -71,10 +71,14 @@ build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice $(CONFIG)
 signoff: all
 	signoff run $(CONFIG)
 
+# licon.9 is in neither the kit's deck nor Magic's rules
+rules: layouts
+	$(PYTHON) -m agate.licon9 $(GDS) --tap build/gds/agate_tap_1.gds
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: signoff test
+check: signoff rules test
 
 clean:
 	rm -rf build

@@ -37,11 +37,11 @@ not built yet, the work that will bring it is named.
      - high
      - Static levels are held from -40 C to 125 C at five process corners,
        and the pull-up length is chosen per cell. The NAND3 pull-ups are
-       at L = 0.20 um instead of the planned 0.30 um. A ``levels`` run on
-       the schematic gave a high of 0.228 V at sf and -40 C with
-       L = 0.30 um and a low of 0.446 V at fs and 125 C with L = 0.15 um,
-       while L = 0.20 um gave about 0.495 V high and 8.6 mV low at the
-       same corners.
+       at L = 0.20 um instead of the planned 0.30 um. The schematic-level
+       deck ``benches/nand3_pullup_length.sp`` gave a high of 0.228 V at
+       sf and -40 C with L = 0.30 um and a low of 0.446 V at fs and 125 C
+       with L = 0.15 um, while L = 0.20 um gave 0.495 V high and 8.6 mV
+       low at the same corners.
      - The ``levels`` bench inside ``signoff run signoff/library.toml``,
        on every landing.
    * - F2
@@ -156,10 +156,11 @@ not built yet, the work that will bring it is named.
        logic cell and the DRC does not see it
      - The PSDM strip starts at 1.230 um, which keeps 0.125 um of
        enclosure around the P diffusion and 0.115 um to the contact. The
-       implant strips stop at the cell's top and bottom edges, so the
-       tap's swapped implants never overlap a neighbour's.
-     - The licon.9 spacing check in the project's tests, on each cell's
-       GDS.
+       tap swaps the implant only around its own ties and keeps the
+       0.38 um bands that the rows share over each rail.
+     - The licon.9 spacing check (``make rules``, part of ``make check``)
+       on each cell's GDS, alone and between two taps in both flips, with
+       its tests in ``tests/test_licon9.py``.
    * - S3
      - The dual-port variant has no port table, select signal, enable
        polarity or rule for a read and a write requested together. With

@@ -57,7 +57,7 @@ N 180 60 150 60 {lab=A}
 N 420 60 390 60 {lab=B}
 N 660 60 630 60 {lab=C}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -320 0 0 {name=M4
-L=0.15
+L=0.18
 W=0.79
 nf=1
 mult=1
@@ -71,7 +71,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 200 -220 0 0 {name=M5
-L=0.15
+L=0.18
 W=0.79
 nf=1
 mult=1
@@ -85,7 +85,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=M6
-L=0.15
+L=0.18
 W=0.79
 nf=1
 mult=1
@@ -99,7 +99,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 440 -320 0 0 {name=M7
-L=0.15
+L=0.18
 W=0.79
 nf=1
 mult=1
@@ -113,7 +113,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 440 -220 0 0 {name=M8
-L=0.15
+L=0.18
 W=0.79
 nf=1
 mult=1
@@ -127,7 +127,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 440 -120 0 0 {name=M9
-L=0.15
+L=0.18
 W=0.79
 nf=1
 mult=1

@@ -30,13 +30,16 @@ set y_right  3.415
 # Pull-ups
 # ==================================================================
 
-# pfet_01v8 0.79/0.15, two stacks sharing the VPWR contact
+# pfet_01v8 0.79/0.18, two stacks sharing the VPWR contact
 agate::rect pdiff 0.135 1.355 3.540 2.145
-foreach x [list $c_left $b_left $a_left] {
-    agate::gate pmos [expr {$x - 0.075}] 0.150 1.355 2.145 1.280 2.275
+# B and C gates widen to 0.18 um right at their landings, so no narrow
+# neck of poly is left between a landing and its gate
+foreach {x start} [list $c_left 1.195 $b_left 1.125 $a_left 1.225 \
+                        $a_right 1.225 $b_right 1.125 $c_right 1.195] {
+    agate::gate pmos [expr {$x - 0.090}] 0.180 1.355 2.145 $start 2.275
 }
 foreach x [list $a_right $b_right $c_right] {
-    agate::gate pmos [expr {$x - 0.075}] 0.150 1.355 2.145 0.655 2.275
+    agate::rect poly [expr {$x - 0.075}] 0.655 [expr {$x + 0.075}] 1.225
 }
 agate::contact pdc $y_left   1.415 2.045
 agate::contact pdc $vpwr_mid 1.895 2.065
@@ -65,23 +68,23 @@ agate::contact ndc $y_right 0.375 0.595
 
 # A: left line down to a contact beside it, bridge to the right line
 set a_contact [expr {$a_left - 0.100}]
-agate::rect poly [expr {$a_left - 0.075}] 0.255 [expr {$a_left + 0.075}] 1.280
+agate::rect poly [expr {$a_left - 0.075}] 0.255 [expr {$a_left + 0.075}] 1.225
 agate::rect poly [expr {$a_contact - 0.165}] 0.255 [expr {$a_left + 0.075}] 0.585
 agate::contact pc $a_contact 0.335 0.505
 agate::rect poly [expr {$a_left - 0.075}] 1.130 [expr {$a_right + 0.075}] 1.280
 
 # B: contacts on both lines at the lower level
 foreach x [list $b_left $b_right] {
-    agate::rect poly [expr {$x - 0.075}] 0.795 [expr {$x + 0.075}] 1.355
+    agate::rect poly [expr {$x - 0.075}] 0.795 [expr {$x + 0.075}] 1.225
     agate::rect poly [expr {$x - 0.135}] 0.795 [expr {$x + 0.135}] 1.125
     agate::contact pc $x 0.875 1.045
 }
 
 # C: contacts on both lines at the upper level
 foreach x [list $c_left $c_right] {
-    agate::rect poly [expr {$x - 0.075}] 0.870 [expr {$x + 0.075}] 1.355
-    agate::rect poly [expr {$x - 0.135}] 0.870 [expr {$x + 0.135}] 1.200
-    agate::contact pc $x 0.950 1.120
+    agate::rect poly [expr {$x - 0.075}] 0.865 [expr {$x + 0.075}] 1.225
+    agate::rect poly [expr {$x - 0.135}] 0.865 [expr {$x + 0.135}] 1.195
+    agate::contact pc $x 0.945 1.115
 }
 
 # ==================================================================
@@ -102,9 +105,9 @@ agate::pin A li 1 input signal 1.130 0.255 [expr {$a_contact + 0.085}] 0.585
 agate::pin B li 2 input signal [expr {$b_left - 0.165}] 0.780 [expr {$b_left + 0.085}] 1.045
 agate::rect li [expr {$b_left - 0.165}] 0.875 [expr {$b_right + 0.165}] 1.045
 
-agate::pin C li 3 input signal [expr {$c_left - 0.085}] 0.870 0.720 1.385
+agate::pin C li 3 input signal [expr {$c_left - 0.085}] 0.865 0.720 1.385
 agate::rect li [expr {$c_left - 0.085}] 1.215 [expr {$c_right + 0.085}] 1.385
-agate::rect li [expr {$c_right - 0.165}] 0.950 [expr {$c_right + 0.165}] 1.385
+agate::rect li [expr {$c_right - 0.165}] 0.945 [expr {$c_right + 0.165}] 1.385
 
 agate::pin Y li 4 output signal [expr {$y_left - 0.085}] 1.335 [expr {$y_left + 0.085}] 2.125
 agate::rect li [expr {$y_left - 0.085}] 1.555 [expr {$y_right + 0.085}] 1.725

@@ -1,0 +1,4 @@
+* agate_inv_1, netlist cut off before its .ends line
+.subckt agate_inv_1 A Y VGND VNB VPB VPWR
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+X1 Y A VPWR VPB sky13

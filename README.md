@@ -12,24 +12,63 @@ comparison.
 ## 1. Cells
 
 The library holds the cells below. Each is built from its xschem schematic
-and its Magic layout script.
+and its Magic layout script. Areas are the `area_um2` figures of
+`signoff run signoff/library.toml`, and the hd areas come from the SIZE
+lines of the kit's `sky130_fd_sc_hd` LEF.
 
-| cell                                           | function                      |
-|------------------------------------------------|-------------------------------|
-| `agate_inv_1`                                  | Y = !A                        |
-| `agate_inv_4`                                  | Y = !A, four fingers          |
-| `agate_nand3_1`                                | Y = !(A & B & C)              |
-| `agate_nor3_1`                                 | Y = !(A \| B \| C)            |
-| `agate_tap_1`                                  | ties VPB to VPWR, VNB to VGND |
-| `agate_fill_1`, `agate_fill_2`, `agate_fill_4` | filler                        |
+| cell            | function                      | sizes (W/L, um)                    | area, um2 | hd cell         | hd area, um2 |
+|-----------------|-------------------------------|------------------------------------|----------:|-----------------|-------------:|
+| `agate_inv_1`   | Y = !A                        | N 0.42/0.15, P 0.79/0.15           |     3.284 | `inv_1`         |        3.754 |
+| `agate_inv_4`   | Y = !A                        | four fingers of `agate_inv_1`      |     5.474 | `inv_4`         |        6.256 |
+| `agate_nand3_1` | Y = !(A & B & C)              | N 0.52/0.15 in series, P 0.79/0.20 |     5.474 | `nand3_1`       |        5.005 |
+| `agate_nor3_1`  | Y = !(A \| B \| C)            | N 0.42/0.15, P 2 stacks of 0.79/0.18 |   8.758 | `nor3_1`        |        5.005 |
+| `agate_tap_1`   | ties VPB to VPWR, VNB to VGND | -                                  |     1.095 | `tapvpwrvgnd_1` |        1.251 |
+| `agate_fill_1`  | filler                        | -                                  |     1.095 | `fill_1`        |        1.251 |
+| `agate_fill_2`  | filler                        | -                                  |     2.190 | `fill_2`        |        2.502 |
+| `agate_fill_4`  | filler                        | -                                  |     4.379 | `fill_4`        |        5.005 |
 
-The decoder macro and its dual-port variant, the other leaves (NAND2,
-NOR2, AOI21, OAI21, AOI22 and OAI22), the cells' Liberty and Verilog
-timing, the routed block and the minimum-supply, stack and energy studies
-are not built yet. Each of them is a row of the pending list,
+The pull-up lengths of the NAND3 and NOR3 were set by the static levels
+at the skew corners, as their notes in `cells/<cell>/notes.rst` record.
+The NOR3 is larger than the kit's because its pull-up is folded into two
+stacks. The decoder macro and its dual-port variant, the other leaves
+(NAND2, NOR2, AOI21, OAI21, AOI22 and OAI22), the cells' Liberty and
+Verilog timing, the routed block and the minimum-supply, stack and energy
+studies are not built yet. Each of them is a row of the pending list,
 `signoff/pending`.
 
-## 2. Repository layout
+## 2. Cell template
+
+Every cell is 2.38 um high on the 0.46 um site `agate_site`
+(`lef/agate_site.lef`), with met1 rails 0.48 um wide and li1 pins. The
+layout scripts draw it through `cells/agate_template.tcl`. The vertical
+plan below is the one built, in um from the cell's bottom edge.
+
+| feature         | bottom | top   | note                                         |
+|-----------------|-------:|------:|----------------------------------------------|
+| VGND met1 rail  | -0.240 | 0.240 |                                              |
+| VGND li1 rail   | -0.085 | 0.085 |                                              |
+| N diffusion     |  0.235 | 0.755 | at most                                      |
+| LVTN strip      | -0.190 | 0.935 | full width                                   |
+| NSDM strip      | -0.190 | 1.045 | full width                                   |
+| poly contacts   |      - | 1.120 | top at most (licon.9)                        |
+| PSDM strip      |  1.230 | 2.570 | full width                                   |
+| N-well          |  1.175 | 2.570 | 0.19 um past each side                       |
+| P diffusion     |  1.355 | 2.145 | at most                                      |
+| VPWR li1 rail   |  2.295 | 2.465 |                                              |
+| VPWR met1 rail  |  2.140 | 2.620 |                                              |
+
+The PSDM strip starts at 1.230 um rather than at the NSDM edge, so that it
+keeps 0.11 um from the input contacts. The implant strips run 0.19 um past
+the rails, where the flipped row shares them. The tap keeps those 0.38 um
+rail bands and swaps the implant only around its own ties (PSDM from 0.19
+to 0.85 um, NSDM from 1.43 to 2.19 um). Diffusion keeps 0.135 um from a
+cell's sides, and every cell carries `areaid.standardc` over its boundary.
+
+Cells are tapless. Magic's latch-up rules LU.2 and LU.3 in the kit's
+technology file reach 15 um from a tap contact, so the library's rule is
+that every diffusion lies within 14 um of a tap contact in its own row.
+
+## 3. Repository layout
 
 The sources and committed views are placed as follows.
 
@@ -48,7 +87,7 @@ The sources and committed views are placed as follows.
 | `.ci/run`         | CI script                                                    |
 | `build/`          | every built view, never committed                            |
 
-## 3. Tools
+## 4. Tools
 
 The tools below must be on `PATH`, and the sky130A PDK must be installed
 under `$PDK_ROOT`. The third column gives what the build machine has.
@@ -70,7 +109,7 @@ Every tool that the specification names is served on the build machine at
 the version it names, so nothing is substituted. OpenSTA there is the `sta`
 command (3.1.0) that comes with OpenROAD rather than a package of its own.
 
-## 4. Set-up
+## 5. Set-up
 
 On a fresh machine with the tools above, two commands are run from the
 repository's root.
@@ -86,8 +125,17 @@ versions, and runs both commands from a clean clone with an empty `HOME`.
 It prints the core count, the wall time of each step and, at the end, the
 pending list. With `--tools-only` it stops after the tool check.
 
-## 5. Sign-off
+## 6. Sign-off and checks
 
-`make check` runs `signoff run signoff/library.toml`. Only a run whose last
+`make check` runs `signoff run signoff/library.toml`, then the project's
+licon.9 check (`make rules`) and the Python tests. Only a run whose last
 line is `SIGNOFF PASS` is signed off. While the pending list holds a row,
 the run ends with `SIGNOFF OPEN`, which is not a sign-off.
+
+The sign-off run includes the `levels` bench (`python3 -m agate.levels`),
+which holds the operating point of every input vector of each extracted
+logic cell within 0.1 VDD of its rail at 0.50 V, at tt, ss, ff, sf and fs
+and at -40 C and 125 C. The licon.9 check (`python3 -m agate.licon9`)
+keeps every poly contact 0.11 um from PSDM on each cell's GDS, alone and
+between two taps, because neither the kit's KLayout deck nor Magic's
+rules check it against the implant that mask hints draw.
