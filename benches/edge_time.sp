@@ -19,7 +19,7 @@ Xnand vdd vdd c fall vss vss vdd vdd agate_nand3_1
 .control
 set num_threads=1
 tran 10n 400u
-meas tran nor3_rise_us when v(rise)=0.45 rise=1
-meas tran nand3_fall_us when v(fall)=0.05 fall=1
+meas tran nor3_rise_s when v(rise)=0.45 rise=1
+meas tran nand3_fall_s when v(fall)=0.05 fall=1
 .endc
 .end
