@@ -90,13 +90,8 @@ def cell_width(layout, cell, path):
     return boundary.bbox().width()
 
 
-def in_context(path, tap_path, mirrored):
+def in_context(layout, cell, width, tap_layout, tap, tap_width, mirrored):
     """The cell between two abutted taps, optionally mirrored in x."""
-    layout, cell = read_cell(path)
-    tap_layout, tap = read_cell(tap_path)
-    width = cell_width(layout, cell, path)
-    tap_width = cell_width(tap_layout, tap, tap_path)
-
     target = db.Layout()
     target.dbu = layout.dbu
     top = target.create_cell("context")
@@ -114,13 +109,19 @@ def in_context(path, tap_path, mirrored):
 
 
 def check(paths, tap_path=None):
+    if tap_path is not None:
+        tap_layout, tap = read_cell(tap_path)
+        tap_width = cell_width(tap_layout, tap, tap_path)
+
     results = []
     for path in paths:
         layout, cell = read_cell(path)
         results.append(measure(layout, cell, cell.name))
         if tap_path is not None:
+            width = cell_width(layout, cell, path)
             for mirrored in (False, True):
-                results.append(in_context(path, tap_path, mirrored))
+                results.append(in_context(layout, cell, width,
+                                          tap_layout, tap, tap_width, mirrored))
     return results
 
 

@@ -35,28 +35,16 @@ def figures(text):
 # Bounds
 # ==================================================================
 
-def test_low_level_just_inside_passes():
-    point = low(0.0499)
-    assert not point.fails
-    assert point.margin == pytest.approx(0.0001)
-
-
-def test_low_level_just_outside_fails():
-    point = low(0.0501)
-    assert point.fails
-    assert point.margin == pytest.approx(-0.0001)
-
-
-def test_high_level_just_inside_passes():
-    point = high(0.4501)
-    assert not point.fails
-    assert point.margin == pytest.approx(0.0001)
-
-
-def test_high_level_just_outside_fails():
-    point = high(0.4499)
-    assert point.fails
-    assert point.margin == pytest.approx(-0.0001)
+@pytest.mark.parametrize("make, level, fails, margin", [
+    (low,  0.0499, False,  0.0001),
+    (low,  0.0501, True,  -0.0001),
+    (high, 0.4501, False,  0.0001),
+    (high, 0.4499, True,  -0.0001),
+])
+def test_level_just_past_each_bound(make, level, fails, margin):
+    point = make(level)
+    assert point.fails is fails
+    assert point.margin == pytest.approx(margin)
 
 
 def test_figures_count_failing_points():
