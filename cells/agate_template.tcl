@@ -101,6 +101,13 @@ proc agate::begin {name sites {kind logic}} {
         property MASKHINTS_PSDM "0 [agate::units 1.230] $w [agate::units 2.570]"
     }
     property MASKHINTS_LVTN    "0 [agate::units -0.190] $w [agate::units 0.935]"
+
+    # A full-width NPC strip over the input contact row merges with the
+    # neighbours' strips, so no NPC gap under 0.27 um (npc.2) is left
+    # where contacts near a cell side meet the next cell
+    if {$kind ne "tap"} {
+        property MASKHINTS_NPC "0 [agate::units 0.845] $w [agate::units 1.220]"
+    }
     property MASKHINTS_STDCELL "0 0 $w [agate::units $height]"
     property FIXED_BBOX        "0 0 $w [agate::units $height]"
 }

@@ -11,6 +11,12 @@ a failing case shows were reported. This gave ten findings (F1 to F10), and
 the plan was then fixed. A second review read the plan and the
 requirements without simulating and gave three more cases (S1 to S3). A
 change to the architecture is reviewed the same way before it is built.
+The resizing of the NAND3 and NOR3 changed the template's rule that
+cells use met1 only for their rails. A third review read the four-site
+NOR3 with its met1 strap and the NAND3 at L = 0.18 um against the
+requirements and the plan, with ngspice runs on the extracted cells and
+``signoff`` runs of DRC and abutment, and gave four cases (R1 to R4).
+The NAND3 case of R3 came from an OpenROAD pin-access run instead.
 
 1. Findings
 ===========
@@ -36,14 +42,17 @@ not built yet, the work that will bring it is named.
        and -40 C.
      - high
      - Static levels are held from -40 C to 125 C at five process corners,
-       and the pull-up length is chosen per cell. The NAND3 pull-ups are
-       at L = 0.20 um instead of the planned 0.30 um. The schematic-level
-       deck ``benches/nand3_pullup_length.sp`` gave a high of 0.228 V at
-       sf and -40 C with L = 0.30 um and a low of 0.446 V at fs and 125 C
-       with L = 0.15 um, while L = 0.20 um gave 0.495 V high and 8.6 mV
-       low at the same corners.
-     - The ``levels`` bench inside ``signoff run signoff/library.toml``,
-       on every landing.
+       and the pull-up length is chosen per cell, together with the rise
+       at ss and -40 C. The NAND3 pull-ups are at L = 0.18 um instead of
+       the planned 0.30 um. The schematic-level deck
+       ``benches/nand3_pullup_length.sp`` gave a high of 0.228 V at sf
+       and -40 C with L = 0.30 um and a low of 0.446 V at fs and 125 C
+       with L = 0.15 um, while L = 0.18 um gave 0.498 V high and 30 mV
+       low. The NOR3 has one series pull-up stack at L = 0.15 um in place
+       of two folded stacks, and its low level at fs and 125 C is 24 mV
+       on the extracted cell.
+     - The ``levels`` bench and the ``leaf_delay`` rise rows inside
+       ``signoff run signoff/library.toml``, on every landing.
    * - F2
      - Characterising the macro with one transient per grid point takes
        about 512 settled windows of 1.3 s to 10 s each. That is 20 to 100
@@ -175,3 +184,54 @@ not built yet, the work that will bring it is named.
        own with LVS and an exhaustive ``decode`` over both ports. These are
        listed in the dual-port pending row.
      - Not built yet. Comes with the dual-port decoder.
+   * - R1
+     - The four-site NOR3's C contact sits 0.18 um from the cell edge, so
+       its NPC ends 0.08 um from it. A mirrored NOR3 beside it leaves an
+       NPC gap of 0.16 um, and ``agate_inv_4`` one of 0.215 um, both
+       under the 0.27 um of npc.2, and the abutment check fails.
+     - high, because the library's sign-off fails
+     - The template draws a full-width NPC strip from 0.845 um to
+       1.220 um in every cell but the tap, so that neighbouring NPC
+       merges. Every diffusion contact keeps 0.09 um from it.
+     - The ``abutment`` and ``drc`` checks of ``signoff run
+       signoff/library.toml``, on every landing.
+   * - R2
+     - The single NOR3 stack at L = 0.15 um leaks more than two stacks at
+       0.18 um. Over its eight input states the mean supply current at
+       tt grows from 2.37 pA to 4.30 pA at 25 C and from 607 pA to
+       1604 pA at 125 C. The NAND3 with all inputs high goes from 1.77 pA
+       to 3.06 pA at 25 C and from 478 pA to 1613 pA at 125 C.
+     - medium, because leakage is the macro's weak figure
+     - Accepted as a trade. The NOR3's rise at ss is 1.8 times faster and
+       its area is half, and the one longer stack tried (L = 0.16 um)
+       misses the 25 us rise. Both cells' notes give the figures per
+       state.
+     - The ``leaf_leakage`` bench of ``signoff/library.toml`` reports
+       every state at both corners on every landing, and the energy
+       study will report the macro's leakage.
+   * - R3
+     - The NOR3's A and C pins could each be reached only on the 1.19 um
+       track, so two met1 stubs arriving from the left on that track
+       would cross. The NAND3's inputs ended just above the 0.85 um track
+       and 0.12 um short of its Y strap, so a router reached them only
+       between tracks.
+     - low, because a router can still reach every pin off the track
+       grid, at the cost of met1 tracks
+     - The NOR3's C pin reaches down over the 0.85 um track, so its
+       inputs sit on the 0.85, 1.19 and 1.53 um tracks. The NAND3's
+       inputs reach down over the 0.85 um track.
+     - An OpenROAD ``pin_access`` and routing run on every logic cell in
+       both row orientations, kept outside the project, found an access
+       point on both track grids for every pin. The routed block will
+       cover it on every landing.
+   * - R4
+     - The README's cell table, the NOR3 test case netlist and the NAND3
+       width bound still described the earlier cells. With Magic's
+       0.055 um contact spacing for the drawn ``pmos`` layer, four sites
+       leave NAND3 pull-ups of at most 0.16 um, not 0.17 um.
+     - low
+     - The README, ``tests/cases/levels/agate_nor3_1.spice`` and the
+       NAND3's notes were brought up to date. The plan's sections 4, 5
+       and 9.3 still describe folded NOR3 stacks and met1 only for rails,
+       and this table and the README carry the change.
+     - This table.

@@ -42,7 +42,7 @@ N 700 60 760 60 {lab=VNB}
 N 660 160 630 160 {lab=C}
 N 700 160 760 160 {lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M4
-L=0.20
+L=0.18
 W=0.79
 nf=1
 mult=1
@@ -56,7 +56,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 440 -200 0 0 {name=M5
-L=0.20
+L=0.18
 W=0.79
 nf=1
 mult=1
@@ -70,7 +70,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 680 -200 0 0 {name=M6
-L=0.20
+L=0.18
 W=0.79
 nf=1
 mult=1

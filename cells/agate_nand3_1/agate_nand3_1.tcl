@@ -24,12 +24,12 @@ agate::contact ndc 1.815 0.275 0.445
 # Pull-ups
 # ==================================================================
 
-# pfet_01v8 0.79/0.20 in parallel, Y | A | VPWR | B | Y | C | VPWR
+# pfet_01v8 0.79/0.18 in parallel, Y | A | VPWR | B | Y | C | VPWR
 agate::rect pdiff 0.135 1.355 1.985 2.145
 foreach x $gates {
-    agate::gate pmos [expr {$x - 0.100}] 0.200 1.355 2.145 1.195 2.275
+    agate::gate pmos [expr {$x - 0.090}] 0.180 1.355 2.145 1.195 2.275
 }
-agate::contact pdc 0.280 1.395 2.045
+agate::contact pdc 0.280 1.395 1.565
 agate::contact pdc 0.880 1.935 2.105
 agate::contact pdc 1.360 1.395 1.565
 agate::contact pdc 1.840 1.935 2.105
@@ -56,10 +56,11 @@ agate::rect li 1.755  1.855 1.925 2.465
 # Pins
 # ==================================================================
 
-agate::pin A li 1 input signal 0.555 0.865 0.725 1.195
-agate::pin B li 2 input signal 1.035 0.865 1.205 1.195
-agate::pin C li 3 input signal 1.515 0.865 1.685 1.195
-agate::pin Y li 4 output signal 0.195 0.255 0.365 2.125
+# Each input covers a crossing of its column with the 0.85 um track
+agate::pin A li 1 input signal 0.555 0.765 0.725 1.195
+agate::pin B li 2 input signal 1.035 0.765 1.205 1.195
+agate::pin C li 3 input signal 1.515 0.765 1.685 1.195
+agate::pin Y li 4 output signal 0.195 0.255 0.365 1.645
 agate::rect li 0.195 1.395 1.525 1.565
 agate::supplies 5
 

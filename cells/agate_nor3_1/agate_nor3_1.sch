@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ------------------------------------------------------------------
-* agate_nor3_1.sch    three-input NOR, drive 1, two pull-up stacks
+* agate_nor3_1.sch    three-input NOR, drive 1, one pull-up stack
 * ------------------------------------------------------------------
 }
 G {}
@@ -9,7 +9,6 @@ V {}
 S {}
 E {}
 N 160 -380 220 -380 {lab=VPWR}
-N 220 -380 460 -380 {lab=VPWR}
 N 220 -380 220 -350 {lab=VPWR}
 N 220 -290 220 -270 {lab=p1}
 N 220 -270 220 -250 {lab=p1}
@@ -24,20 +23,6 @@ N 180 -120 150 -120 {lab=C}
 N 220 -320 280 -320 {lab=VPB}
 N 220 -220 280 -220 {lab=VPB}
 N 220 -120 280 -120 {lab=VPB}
-N 460 -380 460 -350 {lab=VPWR}
-N 460 -290 460 -270 {lab=p3}
-N 460 -270 460 -250 {lab=p3}
-N 460 -270 490 -270 {lab=p3}
-N 460 -190 460 -170 {lab=p4}
-N 460 -170 460 -150 {lab=p4}
-N 460 -170 490 -170 {lab=p4}
-N 460 -90 460 -40 {lab=Y}
-N 420 -320 390 -320 {lab=A}
-N 420 -220 390 -220 {lab=B}
-N 420 -120 390 -120 {lab=C}
-N 460 -320 520 -320 {lab=VPB}
-N 460 -220 520 -220 {lab=VPB}
-N 460 -120 520 -120 {lab=VPB}
 N 220 -40 460 -40 {lab=Y}
 N 460 -40 700 -40 {lab=Y}
 N 700 -40 780 -40 {lab=Y}
@@ -57,7 +42,7 @@ N 180 60 150 60 {lab=A}
 N 420 60 390 60 {lab=B}
 N 660 60 630 60 {lab=C}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -320 0 0 {name=M4
-L=0.18
+L=0.15
 W=0.79
 nf=1
 mult=1
@@ -71,7 +56,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 200 -220 0 0 {name=M5
-L=0.18
+L=0.15
 W=0.79
 nf=1
 mult=1
@@ -85,49 +70,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=M6
-L=0.18
-W=0.79
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -320 0 0 {name=M7
-L=0.18
-W=0.79
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -220 0 0 {name=M8
-L=0.18
-W=0.79
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -120 0 0 {name=M9
-L=0.18
+L=0.15
 W=0.79
 nf=1
 mult=1
@@ -187,20 +130,12 @@ C {lab_pin.sym} 780 -40 0 1 {name=l2 lab=Y}
 C {lab_pin.sym} 160 120 0 0 {name=l3 lab=VGND}
 C {lab_pin.sym} 250 -270 0 1 {name=l4 lab=p1}
 C {lab_pin.sym} 250 -170 0 1 {name=l5 lab=p2}
-C {lab_pin.sym} 490 -270 0 1 {name=l6 lab=p3}
-C {lab_pin.sym} 490 -170 0 1 {name=l7 lab=p4}
 C {lab_pin.sym} 150 -320 0 0 {name=l8 lab=A}
 C {lab_pin.sym} 150 -220 0 0 {name=l9 lab=B}
 C {lab_pin.sym} 150 -120 0 0 {name=l10 lab=C}
-C {lab_pin.sym} 390 -320 0 0 {name=l11 lab=A}
-C {lab_pin.sym} 390 -220 0 0 {name=l12 lab=B}
-C {lab_pin.sym} 390 -120 0 0 {name=l13 lab=C}
 C {lab_pin.sym} 280 -320 0 1 {name=l14 lab=VPB}
 C {lab_pin.sym} 280 -220 0 1 {name=l15 lab=VPB}
 C {lab_pin.sym} 280 -120 0 1 {name=l16 lab=VPB}
-C {lab_pin.sym} 520 -320 0 1 {name=l17 lab=VPB}
-C {lab_pin.sym} 520 -220 0 1 {name=l18 lab=VPB}
-C {lab_pin.sym} 520 -120 0 1 {name=l19 lab=VPB}
 C {lab_pin.sym} 150 60 0 0 {name=l20 lab=A}
 C {lab_pin.sym} 390 60 0 0 {name=l21 lab=B}
 C {lab_pin.sym} 630 60 0 0 {name=l22 lab=C}

@@ -1,0 +1,12 @@
+* nor3_folded_l180.spice    schematic-level agate_nor3_1 candidate, two pull-up stacks at L 0.18, N 0.42
+.subckt agate_nor3_1 A B C Y VGND VNB VPB VPWR
+XP1 p1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.18 ad=0.2291 as=0.2291 pd=2.16 ps=2.16
+XP2 p2 B p1 VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.18 ad=0.2291 as=0.2291 pd=2.16 ps=2.16
+XP3 Y C p2 VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.18 ad=0.2291 as=0.2291 pd=2.16 ps=2.16
+XP4 p3 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.18 ad=0.2291 as=0.2291 pd=2.16 ps=2.16
+XP5 p4 B p3 VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.18 ad=0.2291 as=0.2291 pd=2.16 ps=2.16
+XP6 Y C p4 VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.18 ad=0.2291 as=0.2291 pd=2.16 ps=2.16
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 Y B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN3 Y C VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends

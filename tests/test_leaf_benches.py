@@ -1,0 +1,183 @@
+# ------------------------------------------------------------------
+# test_leaf_benches.py    cross-checks of the leaf delay and leakage decks
+# ------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT      = pathlib.Path(__file__).parent.parent
+BENCHES   = ROOT / "benches"
+EXTRACTED = ROOT / "build" / "extracted"
+MODELS    = "sky130A/libs.tech/combined/sky130.lib.spice"
+CELLS     = ("agate_inv_1", "agate_nand3_1", "agate_nor3_1")
+FIGURE    = re.compile(r"^(\w+_(?:ns|pa)) = (\S+)$", re.MULTILINE)
+
+
+def models():
+    return pathlib.Path(os.environ["PDK_ROOT"]) / MODELS
+
+
+def ngspice(folder, text):
+    # signoff runs its decks in ngspice's HSPICE mode, so this does too
+    (folder / "run.sp").write_text(text)
+    return subprocess.run(["ngspice", "-D", "ngbehavior=hsa", "-b", "run.sp"],
+                          cwd=folder, capture_output=True, text=True)
+
+
+def bench_deck(name, process, temp, cells=CELLS):
+    title, body = (BENCHES / f"{name}.sp").read_text().split("\n", 1)
+    header = [title,
+              f".lib {models()} {process}",
+              f".temp {temp}",
+              ".param vdd = 0.5"]
+    header += [f'.include "{EXTRACTED / cell}.spice"' for cell in cells]
+    return "\n".join(header) + "\n" + body
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    done = ngspice(tmp_path_factory.mktemp("bench"), bench_deck("leaf_delay", "ss", -40))
+    assert done.returncode == 0, done.stdout + done.stderr
+    return {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+
+
+# ==================================================================
+# Delay against a second simulation
+# ==================================================================
+
+# The NOR3 stage alone, written apart from the bench, with a fifth of
+# its time step, and its 50% crossings found here from the waveforms
+SECOND = """\
+* NOR3 stage for the delay cross-check
+.lib {models} ss
+.temp -40
+.include "{extracted}/agate_inv_1.spice"
+.include "{extracted}/agate_nor3_1.spice"
+Vdd vdd 0 0.5
+Vin in 0 pwl(0 0 10u 0 12u 0.5 310u 0.5 312u 0)
+Xdriver in a 0 0 vdd vdd agate_inv_1
+Xnor a 0 0 y 0 0 vdd vdd agate_nor3_1
+Xload1 y l1 0 0 vdd vdd agate_inv_1
+Xload2 y l2 0 0 vdd vdd agate_inv_1
+Xload3 y l3 0 0 vdd vdd agate_inv_1
+Xload4 y l4 0 0 vdd vdd agate_inv_1
+.control
+set num_threads=1
+tran 20n 600u 0 20n
+wrdata waves.txt v(a) v(y)
+.endc
+.end
+"""
+
+
+def crossings(times, values, level):
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if (before - level) * (after - level) < 0:
+            share = (level - before) / (after - before)
+            sense = "rise" if after > before else "fall"
+            found.append((times[index - 1] + share * (times[index] - times[index - 1]), sense))
+    return found
+
+
+@pytest.fixture(scope="module")
+def second(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("second")
+    done = ngspice(folder, SECOND.format(models=models(), extracted=EXTRACTED))
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    rows = [line.split() for line in (folder / "waves.txt").read_text().splitlines()
+            if line.strip()]
+    times = [float(row[0]) for row in rows]
+    a = [float(row[1]) for row in rows]
+    y = [float(row[3]) for row in rows]
+    return crossings(times, a, 0.25), crossings(times, y, 0.25), y
+
+
+def test_nor3_edges_against_second_simulation(bench, second):
+    a_edges, y_edges, y = second
+    assert [sense for _, sense in a_edges] == ["fall", "rise"]
+    assert [sense for _, sense in y_edges] == ["rise", "fall"]
+    assert y[0] < 0.05 and max(y) > 0.45
+
+    rise_ns = (y_edges[0][0] - a_edges[0][0]) * 1e9
+    fall_ns = (y_edges[1][0] - a_edges[1][0]) * 1e9
+    assert bench["nor3_a_rise_ns"] == pytest.approx(rise_ns, rel=0.02)
+    assert bench["nor3_a_fall_ns"] == pytest.approx(fall_ns, rel=0.02)
+
+
+def test_bench_prints_every_edge(bench):
+    stages = ["inv"] + [f"{cell}_{pin}" for cell in ("nand3", "nor3")
+                        for pin in "abc"]
+    edges = [f"{stage}_{edge}_ns" for stage in stages for edge in ("rise", "fall")]
+    assert sorted(bench) == sorted(edges)
+    assert all(value > 0 for value in bench.values())
+
+
+def test_bench_without_nor3_netlist_prints_no_figure(tmp_path):
+    done = ngspice(tmp_path, bench_deck("leaf_delay", "ss", -40, cells=CELLS[:2]))
+    assert "nor3_a_rise_ns =" not in done.stdout
+    assert re.search(r"error", done.stdout + done.stderr, re.IGNORECASE)
+
+
+# ==================================================================
+# Leakage against a second simulation
+# ==================================================================
+
+@pytest.fixture(scope="module")
+def leakage(tmp_path_factory):
+    done = ngspice(tmp_path_factory.mktemp("leakage"), bench_deck("leaf_leakage", "tt", 125))
+    assert done.returncode == 0, done.stdout + done.stderr
+    return {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+
+
+# Each cell's current is taken here on the ground side, where it
+# leaves through VGND and VNB, with its inputs in the order C, B, A
+GROUND_SIDE = """\
+* NOR3 and NAND3 ground current for the leakage cross-check
+.lib {models} tt
+.temp 125
+.include "{extracted}/agate_nand3_1.spice"
+.include "{extracted}/agate_nor3_1.spice"
+Vdd vdd 0 0.5
+Vnor  nor_ground  0 0
+Vnand nand_ground 0 0
+Xnor  0 0 vdd ynor nor_ground nor_ground vdd vdd agate_nor3_1
+Xnand vdd vdd vdd ynand nand_ground nand_ground vdd vdd agate_nand3_1
+.control
+set num_threads=1
+op
+let nor_ground = i(vnor)
+let nand_ground = i(vnand)
+print nor_ground nand_ground
+.endc
+.end
+"""
+
+
+def test_leakage_against_ground_current(leakage, tmp_path):
+    done = ngspice(tmp_path, GROUND_SIDE.format(models=models(), extracted=EXTRACTED))
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = [float(value) for value in
+              re.findall(r"^\w+_ground = (\S+)$", done.stdout, re.MULTILINE)]
+    assert len(values) == 2
+    nor3_c_high, nand3_all_high = (value * 1e12 for value in values)
+
+    # C alone high against A alone high differ by a fifth, so a swapped
+    # input order fails as well as a factor of two
+    assert leakage["nor3_001_pa"] == pytest.approx(nor3_c_high, rel=0.05)
+    assert leakage["nor3_100_pa"] != pytest.approx(nor3_c_high, rel=0.05)
+    assert leakage["nand3_111_pa"] == pytest.approx(nand3_all_high, rel=0.05)
+
+
+def test_leakage_prints_every_state(leakage):
+    states = ["inv_0", "inv_1"]
+    states += [f"{cell}_{a}{b}{c}" for cell in ("nand3", "nor3")
+               for a in "01" for b in "01" for c in "01"]
+    assert sorted(leakage) == sorted(f"{state}_pa" for state in states)
+    assert all(value > 0 for value in leakage.values())

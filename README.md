@@ -20,17 +20,20 @@ lines of the kit's `sky130_fd_sc_hd` LEF.
 |-----------------|-------------------------------|------------------------------------|----------:|-----------------|-------------:|
 | `agate_inv_1`   | Y = !A                        | N 0.42/0.15, P 0.79/0.15           |     3.284 | `inv_1`         |        3.754 |
 | `agate_inv_4`   | Y = !A                        | four fingers of `agate_inv_1`      |     5.474 | `inv_4`         |        6.256 |
-| `agate_nand3_1` | Y = !(A & B & C)              | N 0.52/0.15 in series, P 0.79/0.20 |     5.474 | `nand3_1`       |        5.005 |
-| `agate_nor3_1`  | Y = !(A \| B \| C)            | N 0.42/0.15, P 2 stacks of 0.79/0.18 |   8.758 | `nor3_1`        |        5.005 |
+| `agate_nand3_1` | Y = !(A & B & C)              | N 0.52/0.15 in series, P 0.79/0.18 |     5.474 | `nand3_1`       |        5.005 |
+| `agate_nor3_1`  | Y = !(A \| B \| C)            | N 0.42/0.15, P 0.79/0.15 in series |     4.379 | `nor3_1`        |        5.005 |
 | `agate_tap_1`   | ties VPB to VPWR, VNB to VGND | -                                  |     1.095 | `tapvpwrvgnd_1` |        1.251 |
 | `agate_fill_1`  | filler                        | -                                  |     1.095 | `fill_1`        |        1.251 |
 | `agate_fill_2`  | filler                        | -                                  |     2.190 | `fill_2`        |        2.502 |
 | `agate_fill_4`  | filler                        | -                                  |     4.379 | `fill_4`        |        5.005 |
 
-The pull-up lengths of the NAND3 and NOR3 were set by the static levels
-at the skew corners, as their notes in `cells/<cell>/notes.rst` record.
-The NOR3 is larger than the kit's because its pull-up is folded into two
-stacks. The decoder macro and its dual-port variant, the other leaves
+The NAND3 and NOR3 were sized against three figures together: the
+static levels at the skew corners, a rise of at most 25 us into four
+`agate_inv_1` inputs at ss and -40 C, and their width. Their notes in
+`cells/<cell>/notes.rst` give the candidates and the runs behind each
+choice. The NOR3 is four sites wide with one pull-up stack. The NAND3
+stays at five sites, one more than the kit's, because pull-ups short
+enough for four sites cannot hold its low level at fs and 125 C. The decoder macro and its dual-port variant, the other leaves
 (NAND2, NOR2, AOI21, OAI21, AOI22 and OAI22), the cells' Liberty and
 Verilog timing, the routed block and the minimum-supply, stack and energy
 studies are not built yet. Each of them is a row of the pending list,
@@ -50,6 +53,7 @@ plan below is the one built, in um from the cell's bottom edge.
 | N diffusion     |  0.235 | 0.755 | at most                                      |
 | LVTN strip      | -0.190 | 0.935 | full width                                   |
 | NSDM strip      | -0.190 | 1.045 | full width                                   |
+| NPC strip       |  0.845 | 1.220 | full width, none in the tap                  |
 | poly contacts   |      - | 1.120 | top at most (licon.9)                        |
 | PSDM strip      |  1.230 | 2.570 | full width                                   |
 | N-well          |  1.175 | 2.570 | 0.19 um past each side                       |
@@ -63,6 +67,16 @@ the rails, where the flipped row shares them. The tap keeps those 0.38 um
 rail bands and swaps the implant only around its own ties (PSDM from 0.19
 to 0.85 um, NSDM from 1.43 to 2.19 um). Diffusion keeps 0.135 um from a
 cell's sides, and every cell carries `areaid.standardc` over its boundary.
+
+The NPC strip covers the row of input contacts, so that a contact near a
+cell side merges its NPC with the next cell's strip instead of leaving a
+gap under the 0.27 um of npc.2. It keeps 0.09 um from every diffusion
+contact, because those stay inside the diffusion limits above.
+
+Cells wire in li1 and leave met1 to the router, with one exception.
+`agate_nor3_1` joins its two pull-down drains with a met1 strap on the
+0.51 um track, from x = 0.575 to 1.725 um, which is part of its Y pin.
+Its notes give the reason.
 
 Cells are tapless. Magic's latch-up rules LU.2 and LU.3 in the kit's
 technology file reach 15 um from a tap contact, so the library's rule is
@@ -135,7 +149,13 @@ the run ends with `SIGNOFF OPEN`, which is not a sign-off.
 The sign-off run includes the `levels` bench (`python3 -m agate.levels`),
 which holds the operating point of every input vector of each extracted
 logic cell within 0.1 VDD of its rail at 0.50 V, at tt, ss, ff, sf and fs
-and at -40 C and 125 C. The licon.9 check (`python3 -m agate.licon9`)
+and at -40 C and 125 C. It also runs the `leaf_delay` deck
+(`benches/leaf_delay.sp`) at both signed-off corners, which holds the
+rise of the NAND3 and the NOR3 into four `agate_inv_1` inputs to at most
+25 us. signoff runs ngspice in its HSPICE mode (`ngbehavior=hsa`), and a
+plain run of the same deck can differ by a few percent, so the cells'
+notes pass `-D ngbehavior=hsa` to ngspice when they run the deck by hand.
+The licon.9 check (`python3 -m agate.licon9`)
 keeps every poly contact 0.11 um from PSDM on each cell's GDS, alone and
 between two taps, because neither the kit's KLayout deck nor Magic's
 rules check it against the implant that mask hints draw.
