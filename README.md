@@ -152,10 +152,14 @@ logic cell within 0.1 VDD of its rail at 0.50 V, at tt, ss, ff, sf and fs
 and at -40 C and 125 C. It also runs the `leaf_delay` deck
 (`benches/leaf_delay.sp`) at both signed-off corners, which holds the
 rise of the NAND3 and the NOR3 into four `agate_inv_1` inputs to at most
-25 us. signoff runs ngspice in its HSPICE mode (`ngbehavior=hsa`), and a
-plain run of the same deck can differ by a few percent, so the cells'
-notes pass `-D ngbehavior=hsa` to ngspice when they run the deck by hand.
-The licon.9 check (`python3 -m agate.licon9`)
-keeps every poly contact 0.11 um from PSDM on each cell's GDS, alone and
-between two taps, because neither the kit's KLayout deck nor Magic's
-rules check it against the implant that mask hints draw.
+25 us for each input, and the `leaf_leakage` deck
+(`benches/leaf_leakage.sp`), which reports the supply current of every
+input state without a limit. signoff runs ngspice in its HSPICE mode
+(`ngbehavior=hsa`), and a plain run of the same deck can differ by a few
+percent, so the cells' notes and `tests/test_leaf_benches.py` pass
+`-D ngbehavior=hsa` to ngspice when they run a deck themselves.
+
+The licon.9 check (`python3 -m agate.licon9`) keeps every poly contact
+0.11 um from PSDM on each cell's GDS, alone and between two taps, because
+neither the kit's KLayout deck nor Magic's rules check it against the
+implant that mask hints draw.
