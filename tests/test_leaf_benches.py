@@ -22,9 +22,10 @@ def models():
 
 
 def ngspice(folder, text):
-    # signoff runs its decks in ngspice's HSPICE mode, so this does too
+    # signoff runs its decks in ngspice's HSPICE mode, so this does too.
+    # -n keeps a user's .spiceinit out of the run.
     (folder / "run.sp").write_text(text)
-    return subprocess.run(["ngspice", "-D", "ngbehavior=hsa", "-b", "run.sp"],
+    return subprocess.run(["ngspice", "-n", "-D", "ngbehavior=hsa", "-b", "run.sp"],
                           cwd=folder, capture_output=True, text=True)
 
 
