@@ -30,7 +30,8 @@ foreach x [list $c_gate $b_gate $a_gate] {
     agate::gate nmoslvt [expr {$x - 0.075}] 0.150 0.235 0.655 0.105 0.870
 }
 
-# End contacts keep 0.06 um of diffusion above and below
+# The end contact keeps 0.06 um of diffusion below it, because the
+# cell's side leaves it only 0.04 um to the left
 agate::contact ndc $column_1 0.295 0.465
 agate::contact ndc $column_3 0.275 0.445
 foreach x [list $column_1 $column_3] {
