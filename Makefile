@@ -16,17 +16,24 @@ LOGIC      := agate_inv_1 agate_inv_4 agate_nand3_1 agate_nor3_1
 PHYSICAL   := agate_tap_1 agate_fill_1 agate_fill_2 agate_fill_4
 CELLS      := $(LOGIC) $(PHYSICAL)
 
+# Signed-off corners, and any others of char/corners.toml on request
+SIGNED     := tt_025C_0v50 ss_n40C_0v50
+CORNER     ?= $(SIGNED)
+
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 GDS        := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF  := $(CELLS:%=build/lef/%.lef)
-LEF        := $(CELLS:%=lef/%.lef)
 EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
+LIBERTY    := $(SIGNED:%=build/lib/agate_%.lib)
+VERILOG    := $(CELLS:%=build/verilog/%.v)
+CHARACTER  := agate/characterize.py agate/liberty.py char/corners.toml char/cells.toml \
+              $(EXTRACTED) $(BUILT_LEF) $(CONFIG)
 
 # ==================================================================
 # Views
 # ==================================================================
 
-.PHONY: all schematics layouts lef extract signoff rules test check clean
+.PHONY: all schematics layouts lef extract liberty verilog views signoff rules test check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -34,8 +41,10 @@ all: schematics layouts lef extract
 
 schematics: $(SCHEMATICS)
 layouts: $(GDS)
-lef: $(LEF)
+lef: $(BUILT_LEF)
 extract: $(EXTRACTED)
+liberty: $(CORNER:%=build/lib/agate_%.lib)
+verilog: $(VERILOG)
 
 # xschem exits 1 with no netlist when several start together and HOME
 # lacks .xschem, so the folder is made first and undo kept in memory.
@@ -57,18 +66,33 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl cells/agate_template.tcl
 	@grep -q "^AGATE DRC 0$$" build/mag/$*.magic.log || { grep -A20 "^AGATE DRC" build/mag/$*.magic.log; exit 1; }
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 
-lef/%.lef: build/lef/%.lef
-	cp $< $@
-
 build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice $(CONFIG)
 	@mkdir -p $(@D)
 	signoff extract $(CONFIG) $* > build/extracted/$*.log 2>&1 || { cat build/extracted/$*.log; exit 1; }
+
+# One characteriser run spreads both signed-off corners over its pool
+$(LIBERTY) &: $(CHARACTER)
+	$(PYTHON) -m agate.characterize $(SIGNED) --lef build/lef
+
+build/lib/agate_%.lib: $(CHARACTER)
+	$(PYTHON) -m agate.characterize $* --lef build/lef
+
+$(VERILOG) &: $(LIBERTY) agate/verilog.py char/cells.toml
+	$(PYTHON) -m agate.verilog
+
+# Only make views refreshes the committed views, so that signoff's
+# rebuilt check compares them with a separate build
+views: lef liberty verilog
+	@mkdir -p lib verilog
+	cp $(BUILT_LEF) lef/
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) verilog/
 
 # ==================================================================
 # Checks
 # ==================================================================
 
-signoff: all
+signoff: all liberty verilog
 	signoff run $(CONFIG)
 
 # licon.9 is in neither the kit's deck nor Magic's rules

@@ -1,0 +1,749 @@
+# ------------------------------------------------------------------
+# characterize.py    ngspice characterisation of the agate cells
+# ------------------------------------------------------------------
+
+import argparse
+import concurrent.futures
+import dataclasses
+import itertools
+import json
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+
+CORNERS   = "char/corners.toml"
+CELLS     = "char/cells.toml"
+SIGNOFF   = "signoff/library.toml"
+EXTRACTED = "build/extracted"
+LEF       = "lef"
+WORK      = "build/char"
+MODELS    = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+OUTPUT    = "Y"
+GROUNDS   = ("VGND", "VNB")
+SUPPLIES  = ("VPWR", "VPB")
+
+DELAY_PCT    = 50
+SLEW_LOW     = 20
+SLEW_HIGH    = 80
+SETTLED      = 0.01     # fraction of VDD from the final rail at the window's end
+RETRIES      = 3        # sessions after the first, each with four times the window
+STEPS        = 1000     # least number of time steps in a window
+
+
+class CharError(Exception):
+    pass
+
+
+# ==================================================================
+# Corners and cells
+# ==================================================================
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name:            str
+    process:         str
+    vdd:             float
+    temp:            float
+    slews_ns:        tuple
+    verilog_slew_ns: float
+    settle_ns:       float
+    signed_off:      bool
+
+
+def read_toml(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CharError(f"{path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharError(f"{path}: {error}")
+
+
+def grid(values, what):
+    if (not isinstance(values, list) or len(values) < 2
+            or not all(isinstance(value, (int, float)) and value > 0 for value in values)
+            or any(later <= earlier for earlier, later in zip(values, values[1:]))):
+        raise CharError(f"{what} must be two or more rising positive numbers")
+    return tuple(float(value) for value in values)
+
+
+def read_corners(path=CORNERS):
+    corners = {}
+    for name, row in read_toml(path).items():
+        try:
+            corner = Corner(name, row["process"], float(row["vdd"]), float(row["temp"]),
+                            grid(row["slews_ns"], f"{name} slews_ns"),
+                            float(row["verilog_slew_ns"]), float(row["settle_ns"]),
+                            bool(row["signed_off"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CharError(f"{path}: corner {name} is incomplete ({error})")
+        if corner.verilog_slew_ns not in corner.slews_ns:
+            raise CharError(f"{path}: {name} verilog_slew_ns is not a point of its grid")
+        corners[name] = corner
+    return corners
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name:        str
+    function:    str    # Liberty syntax, None for a cell with no logic
+    loads_ff:    tuple
+    description: str
+
+    @property
+    def inputs(self):
+        return pins_of(self.function) if self.function else ()
+
+    @property
+    def ports(self):
+        return self.inputs + ((OUTPUT,) if self.function else ()) + GROUNDS + SUPPLIES
+
+    def output(self, state):
+        return evaluate(self.function, state)
+
+
+def read_cells(path=CELLS):
+    table = read_toml(path)
+    load = table.pop("verilog_load_ff", None)
+    if not isinstance(load, (int, float)):
+        raise CharError(f"{path}: verilog_load_ff is missing")
+
+    cells = {}
+    for name, row in table.items():
+        if not isinstance(row, dict):
+            raise CharError(f"{path}: {name} is not a table")
+        description = row.get("description")
+        if not isinstance(description, str) or not description:
+            raise CharError(f"{path}: {name} has no description")
+        if "function" in row:
+            loads = grid(row.get("loads_ff"), f"{name} loads_ff")
+            if float(load) not in loads:
+                raise CharError(f"{path}: {name} loads_ff does not hold verilog_load_ff")
+            pins_of(row["function"])
+            cells[name] = Cell(name, row["function"], loads, description)
+        elif set(row) != {"description"}:
+            raise CharError(f"{path}: {name} has settings but no function")
+        else:
+            cells[name] = Cell(name, None, (), description)
+    return cells, float(load)
+
+
+# ==================================================================
+# Functions
+# ==================================================================
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|()]))")
+
+
+def tokens(function):
+    found, position = [], 0
+    while position < len(function.rstrip()):
+        match = TOKEN.match(function, position)
+        if not match:
+            raise CharError(f"function '{function}' has an unknown character "
+                            f"at {position}")
+        found.append(match.group(1) or match.group(2))
+        position = match.end()
+    return found
+
+
+def pins_of(function):
+    pins = []
+    for token in tokens(function):
+        if token[0].isalpha() or token[0] == "_":
+            if token not in pins:
+                pins.append(token)
+    if not pins:
+        raise CharError(f"function '{function}' has no inputs")
+    return tuple(pins)
+
+
+def evaluate(function, state):
+    # Recursive descent over ! (highest), & and | (lowest)
+    words = tokens(function)
+    position = 0
+
+    def peek():
+        return words[position] if position < len(words) else None
+
+    def take():
+        nonlocal position
+        if position >= len(words):
+            raise CharError(f"function '{function}' ends too early")
+        position += 1
+        return words[position - 1]
+
+    def primary():
+        word = take() if peek() is not None else None
+        if word == "!":
+            return not primary()
+        if word == "(":
+            value = either()
+            if take() != ")":
+                raise CharError(f"function '{function}' has an open bracket")
+            return value
+        if word is None or word in "&|)":
+            raise CharError(f"function '{function}' is incomplete")
+        if word not in state:
+            raise CharError(f"function '{function}' reads {word}, which has no value")
+        return bool(state[word])
+
+    def both():
+        value = primary()
+        while peek() == "&":
+            take()
+            value = primary() and value
+        return value
+
+    def either():
+        value = both()
+        while peek() == "|":
+            take()
+            value = both() or value
+        return value
+
+    result = either()
+    if position != len(words):
+        raise CharError(f"function '{function}' has extra text after "
+                        f"'{' '.join(words[:position])}'")
+    return result
+
+
+# ==================================================================
+# Arcs
+# ==================================================================
+
+@dataclasses.dataclass(frozen=True)
+class Arc:
+    pin:     str
+    side:    tuple      # (pin, level) of every other input
+    rising:  bool       # input edge
+
+    @property
+    def side_name(self):
+        return "".join(f"{pin}{level}" for pin, level in self.side) or "-"
+
+
+def arcs(cell):
+    # Every input edge under every side state that passes it to the output
+    found = []
+    for pin in cell.inputs:
+        others = [other for other in cell.inputs if other != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = tuple(zip(others, levels))
+            low = cell.output({**dict(side), pin: 0})
+            high = cell.output({**dict(side), pin: 1})
+            if low == high:
+                continue
+            for rising in (True, False):
+                found.append(Arc(pin, side, rising))
+    return found
+
+
+def output_rises(cell, arc):
+    return cell.output({**dict(arc.side), arc.pin: int(arc.rising)})
+
+
+def unateness(cell, pin):
+    senses = set()
+    for arc in arcs(cell):
+        if arc.pin == pin and arc.rising:
+            senses.add("positive_unate" if output_rises(cell, arc) else "negative_unate")
+    if not senses:
+        raise CharError(f"{cell.name}: {pin} never reaches the output")
+    return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+def states(cell):
+    return list(itertools.product((0, 1), repeat=len(cell.inputs)))
+
+
+def state_name(cell, state):
+    return "".join(str(bit) for bit in state)
+
+
+def state_key(cell, levels):
+    return state_name(cell, tuple(levels[pin] for pin in cell.inputs))
+
+
+# ==================================================================
+# Deck
+# ==================================================================
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    index:     int
+    arc:       Arc
+    slew_ns:   float
+    load_ff:   float
+    window_ns: float
+
+    @property
+    def ramp_ns(self):
+        # Straight ramp whose 20% to 80% time is the slew
+        return self.slew_ns * 100 / (SLEW_HIGH - SLEW_LOW)
+
+    @property
+    def edge_ns(self):
+        return 0.1 * self.ramp_ns
+
+
+def first_window(corner, point_slew, load_ff):
+    ramp = point_slew * 100 / (SLEW_HIGH - SLEW_LOW)
+    return 1.1 * ramp + 3 * corner.settle_ns * (load_ff + 2)
+
+
+def spice_options(path=SIGNOFF):
+    # The same simulator options as every signoff simulation
+    spice = read_toml(path).get("spice", {})
+    options = spice.get("options", "")
+    if not isinstance(options, str):
+        raise CharError(f"{path}: [spice] options is not a string")
+    return options
+
+
+def models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharError("PDK_ROOT is not set")
+    library = pathlib.Path(root) / MODELS
+    if not library.is_file():
+        raise CharError(f"model library {library} is missing")
+    return library
+
+
+def read_ports(netlist, name):
+    path = pathlib.Path(netlist)
+    if not path.is_file():
+        raise CharError(f"netlist {path} is missing")
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    headers = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    mine = [words for words in headers if len(words) > 1 and words[1] == name]
+    if len(mine) != 1:
+        raise CharError(f"netlist {path} holds {len(mine)} subcircuits named {name}, not one")
+    if not any(line.lower().split()[:1] == [".ends"] for line in lines):
+        raise CharError(f"netlist {path} has no .ends line")
+    return [word for word in mine[0][2:] if "=" not in word]
+
+
+def number(value):
+    return f"{value:.6e}"
+
+
+def write_deck(path, cell, corner, ports, netlist, points, leakage, options=""):
+    vdd = corner.vdd
+    half, low, high = (vdd * pct / 100 for pct in (DELAY_PCT, SLEW_LOW, SLEW_HIGH))
+    y = OUTPUT.lower()
+
+    lines = [f"* {cell.name} at {corner.name}",
+             f".lib {models()} {corner.process}",
+             f'.include "{pathlib.Path(netlist).resolve()}"',
+             f".temp {corner.temp:g}",
+             f".option {options}" if options else "",
+             "",
+             ".param load=1f edge=1n ramp=1n "
+             + " ".join(f"{pin.lower()}0=0 {pin.lower()}1=0" for pin in cell.inputs),
+             "Xdut " + " ".join(port.lower() for port in ports) + f" {cell.name}",
+             f"Cload {y} 0 {{load}}"]
+    for pin in SUPPLIES:
+        lines.append(f"V{pin.lower()} {pin.lower()} 0 {vdd:g}")
+    for pin in GROUNDS:
+        lines.append(f"V{pin.lower()} {pin.lower()} 0 0")
+    for pin in cell.inputs:
+        name = pin.lower()
+        lines.append(f"V{name} {name} 0 pwl(0 {{{name}0}} {{edge}} {{{name}0}} "
+                     f"{{edge + ramp}} {{{name}1}})")
+
+    supply = " + ".join(f"i(v{pin.lower()})" for pin in SUPPLIES)
+    lines += ["", ".control", "set num_threads=1"]
+
+    for state in leakage:
+        for pin, bit in zip(cell.inputs, state):
+            level = number(vdd * bit)
+            lines.append(f"alterparam {pin.lower()}0={level}")
+            lines.append(f"alterparam {pin.lower()}1={level}")
+        lines += ["reset", "op",
+                  f"let supply = -({supply})",
+                  f"echo AGATE_LEAK {state_name(cell, state)} $&supply",
+                  "destroy all"]
+
+    for point in points:
+        arc = point.arc
+        window = point.window_ns * 1e-9
+        side = dict(arc.side)
+        for pin in cell.inputs:
+            if pin == arc.pin:
+                start, end = (0, vdd) if arc.rising else (vdd, 0)
+            else:
+                start = end = vdd * side[pin]
+            lines.append(f"alterparam {pin.lower()}0={number(start)}")
+            lines.append(f"alterparam {pin.lower()}1={number(end)}")
+
+        rises = output_rises(cell, arc)
+        into = "rise" if arc.rising else "fall"
+        out = "rise" if rises else "fall"
+        pin = arc.pin.lower()
+        lines += [f"alterparam load={number(point.load_ff * 1e-15)}",
+                  f"alterparam ramp={number(point.ramp_ns * 1e-9)}",
+                  f"alterparam edge={number(point.edge_ns * 1e-9)}",
+                  "reset",
+                  f"tran {number(window / (2 * STEPS))} {number(window)} 0 "
+                  f"{number(window / STEPS)}",
+                  f"meas tran t_in when v({pin})={number(half)} {into}=1",
+                  f"meas tran t_out when v({y})={number(half)} {out}=1",
+                  f"meas tran t_low when v({y})={number(low)} {out}=1",
+                  f"meas tran t_high when v({y})={number(high)} {out}=1",
+                  f"meas tran q_in integ i(v{pin}) from=0 to={number(window)}",
+                  f"meas tran q_pwr integ i(vvpwr) from=0 to={number(window)}",
+                  f"meas tran q_pb integ i(vvpb) from=0 to={number(window)}",
+                  f"let y_end = v({y})[length(v({y})) - 1]",
+                  "let delay = t_out - t_in",
+                  "let slew = abs(t_high - t_low)",
+                  "let charge = -q_in",
+                  "let drawn = -(q_pwr + q_pb)",
+                  f"echo AGATE_ARC {point.index} $&delay $&slew $&charge $&drawn $&y_end",
+                  "destroy all"]
+
+    lines += ["quit", ".endc", ".end", ""]
+    pathlib.Path(path).write_text("\n".join(lines))
+
+
+# ==================================================================
+# ngspice output
+# ==================================================================
+
+TROUBLE  = re.compile(r"^\s*(fatal)\b|\baborted\b|\binterrupted\b", re.IGNORECASE)
+ARC_LINE = re.compile(r"^AGATE_ARC\s")
+LEAK     = re.compile(r"^AGATE_LEAK\s")
+ARC_KEYS = ("delay", "slew", "charge", "drawn", "y_end")
+
+
+def finite(word, source, what):
+    try:
+        value = float(word)
+    except ValueError:
+        raise CharError(f"{source}: {what} is not a number ({word})")
+    if not math.isfinite(value):
+        raise CharError(f"{source}: {what} is {word}")
+    return value
+
+
+def parse_output(text, source="ngspice output"):
+    # Unreadable lines raise. A point with no line is left for the caller.
+    arcs_seen, leaks = {}, {}
+    for line in text.splitlines():
+        if TROUBLE.search(line):
+            raise CharError(f"{source}: {line.strip()}")
+        words = line.split()
+        if ARC_LINE.match(line):
+            # A failed measure drops its word, so a short line is a
+            # point to simulate again, not a garbled file
+            index = int(finite(words[1], source, "point index")) if len(words) > 1 else None
+            if index is None or len(words) > 2 + len(ARC_KEYS):
+                raise CharError(f"{source}: unreadable line '{line.strip()}'")
+            if index in arcs_seen:
+                raise CharError(f"{source}: point {index} printed twice")
+            arcs_seen[index] = None
+            if len(words) == 2 + len(ARC_KEYS):
+                arcs_seen[index] = {key: finite(word, source, f"point {index} {key}")
+                                    for key, word in zip(ARC_KEYS, words[2:])}
+        elif LEAK.match(line):
+            if len(words) != 3:
+                raise CharError(f"{source}: unreadable line '{line.strip()}'")
+            if words[1] in leaks:
+                raise CharError(f"{source}: state {words[1]} printed twice")
+            leaks[words[1]] = finite(words[2], source, f"leakage of state {words[1]}")
+    return arcs_seen, leaks
+
+
+# ==================================================================
+# Figures
+# ==================================================================
+
+def figures(cell, corner, point, raw, leakage):
+    # Energy drawn from the supplies, less leakage and, on a rising
+    # output, the load's C V^2. The leakage comes from the operating
+    # points, because the supply current at one time step rings under
+    # the trapezoidal rule.
+    vdd = corner.vdd
+    rises = output_rises(cell, point.arc)
+    window = point.window_ns * 1e-9
+    edge = point.edge_ns * 1e-9
+    final = vdd if rises else 0.0
+
+    if abs(raw["y_end"] - final) > SETTLED * vdd:
+        return None
+    if raw["delay"] <= 0 or raw["slew"] <= 0:
+        raise CharError(f"{cell.name} at {corner.name}: point {point.index} has "
+                        f"delay {raw['delay']:g} s and slew {raw['slew']:g} s")
+    if (raw["charge"] > 0) != point.arc.rising:
+        raise CharError(f"{cell.name} at {corner.name}: point {point.index} input "
+                        f"charge {raw['charge']:g} C has the wrong sign")
+
+    before = {**dict(point.arc.side), point.arc.pin: int(not point.arc.rising)}
+    after = {**dict(point.arc.side), point.arc.pin: int(point.arc.rising)}
+    static = (leakage[state_key(cell, before)] * edge
+              + leakage[state_key(cell, after)] * (window - edge))
+    energy = vdd * (raw["drawn"] - static)
+    if rises:
+        energy -= point.load_ff * 1e-15 * vdd ** 2
+
+    return {"delay_ns":      raw["delay"] * 1e9,
+            "transition_ns": raw["slew"] * 1e9,
+            "capacitance_ff": abs(raw["charge"]) / vdd * 1e15,
+            "energy_fj":     energy * 1e15}
+
+
+# ==================================================================
+# Runs
+# ==================================================================
+
+def ngspice(folder, deck, log):
+    # HSPICE mode, as signoff runs its own decks; -n keeps any .spiceinit out
+    with open(folder / log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", "-n", "-D", "ngbehavior=hsa", deck],
+                              cwd=folder, stdin=subprocess.DEVNULL,
+                              stdout=output, stderr=subprocess.STDOUT)
+    return done.returncode
+
+
+def plan(cell, corner):
+    points = []
+    for arc in arcs(cell):
+        for slew in corner.slews_ns:
+            for load in cell.loads_ff:
+                points.append(Point(len(points), arc, slew, load,
+                                    first_window(corner, slew, load)))
+    return points
+
+
+def characterise(cell, corner, netlist, folder, options=""):
+    if shutil.which("ngspice") is None:
+        raise CharError("ngspice is not on the PATH")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("session_*"):
+        old.unlink()
+
+    ports = read_ports(netlist, cell.name)
+    if sorted(port.upper() for port in ports) != sorted(cell.ports):
+        raise CharError(f"{cell.name} in {netlist} has ports {' '.join(ports)}, "
+                        f"expected {' '.join(cell.ports)}")
+
+    started = time.monotonic()
+    todo = plan(cell, corner)
+    leak_states = states(cell)
+    results, currents = {}, {}
+
+    for session in range(RETRIES + 1):
+        deck, log = f"session_{session}.sp", f"session_{session}.log"
+        write_deck(folder / deck, cell, corner, ports, netlist, todo, leak_states, options)
+        code = ngspice(folder, deck, log)
+        text = (folder / log).read_text(errors="replace")
+        if code != 0:
+            raise CharError(f"{folder / log}: ngspice exited with {code}")
+        seen, leaks = parse_output(text, str(folder / log))
+
+        if leak_states:
+            missing = [state_name(cell, state) for state in leak_states
+                       if state_name(cell, state) not in leaks]
+            if missing:
+                raise CharError(f"{folder / log}: no leakage for state {missing[0]}")
+            for name, current in leaks.items():
+                if current <= 0:
+                    raise CharError(f"{folder / log}: state {name} draws "
+                                    f"{current:g} A from the supplies")
+                currents[name] = current
+            leak_states = []
+
+        again = []
+        for point in todo:
+            raw = seen.get(point.index)
+            result = figures(cell, corner, point, raw, currents) if raw else None
+            if result is None:
+                again.append(dataclasses.replace(point, window_ns=4 * point.window_ns))
+            else:
+                results[point.index] = (point, result)
+        todo = again
+        if not todo:
+            break
+    else:
+        point = todo[0]
+        raise CharError(f"{cell.name} at {corner.name}: {len(todo)} points never "
+                        f"settled or measured, first {point.arc.pin} "
+                        f"{'rise' if point.arc.rising else 'fall'} side "
+                        f"{point.arc.side_name}, slew {point.slew_ns:g} ns, "
+                        f"load {point.load_ff:g} fF, window {point.window_ns / 4:g} ns")
+
+    return {"cell": cell.name, "corner": corner.name,
+            "seconds": round(time.monotonic() - started, 1),
+            "sessions": session + 1,
+            "points": [{"pin": point.arc.pin, "side": [list(pair) for pair in point.arc.side],
+                        "rising": point.arc.rising, "slew_ns": point.slew_ns,
+                        "load_ff": point.load_ff, "window_ns": point.window_ns,
+                        **result}
+                       for point, result in (results[index] for index in sorted(results))],
+            "leakage_nw": {name: current * corner.vdd * 1e9
+                           for name, current in currents.items()}}
+
+
+# ==================================================================
+# Tables
+# ==================================================================
+
+def worst(values):
+    # Greatest value, first one on a tie
+    if not values:
+        raise CharError("no values to pick from")
+    pick = values[0]
+    for value in values[1:]:
+        if value > pick:
+            pick = value
+    return pick
+
+
+def tables(cell, corner, result):
+    # One table per pin, output edge and figure, each entry the slowest
+    # side state's
+    grouped = {}
+    for point in result["points"]:
+        arc = Arc(point["pin"], tuple(tuple(pair) for pair in point["side"]),
+                  point["rising"])
+        out = "rise" if output_rises(cell, arc) else "fall"
+        key = (point["pin"], out, point["slew_ns"], point["load_ff"])
+        grouped.setdefault(key, []).append(point)
+
+    made = {}
+    for pin in cell.inputs:
+        for out in ("rise", "fall"):
+            entries = {"delay_ns": [], "transition_ns": [], "energy_fj": []}
+            for slew in corner.slews_ns:
+                rows = {figure: [] for figure in entries}
+                for load in cell.loads_ff:
+                    group = grouped.get((pin, out, slew, load))
+                    if not group:
+                        raise CharError(f"{cell.name} at {corner.name}: no {pin} to "
+                                        f"{OUTPUT} {out} at {slew:g} ns and {load:g} fF")
+                    slowest = max(group, key=lambda point: point["delay_ns"])
+                    for figure in rows:
+                        rows[figure].append(slowest[figure])
+                for figure in entries:
+                    entries[figure].append(rows[figure])
+            made[(pin, out)] = entries
+    return made
+
+
+def capacitance(cell, corner, result):
+    found = {}
+    for pin in cell.inputs:
+        for rising in (True, False):
+            values = [point["capacitance_ff"] for point in result["points"]
+                      if point["pin"] == pin and point["rising"] == rising]
+            if not values:
+                raise CharError(f"{cell.name} at {corner.name}: no capacitance for {pin}")
+            found[(pin, "rise" if rising else "fall")] = worst(values)
+    return found
+
+
+def max_capacitance(slews_ns, loads_ff, transitions, limit_ns):
+    # Load at which the slowest output transition over every input slew
+    # reaches the limit, by linear interpolation, held to the grid
+    slowest = [worst([row[column] for row in transitions])
+               for column in range(len(loads_ff))]
+    if slowest[0] >= limit_ns:
+        return loads_ff[0]
+    for column in range(1, len(loads_ff)):
+        if slowest[column] >= limit_ns:
+            below, above = slowest[column - 1], slowest[column]
+            share = (limit_ns - below) / (above - below)
+            return loads_ff[column - 1] + share * (loads_ff[column] - loads_ff[column - 1])
+    return loads_ff[-1]
+
+
+# ==================================================================
+# Command line
+# ==================================================================
+
+def task(job):
+    cell, corner, netlist, folder, options = job
+    result = characterise(cell, corner, netlist, folder, options)
+    (pathlib.Path(folder) / "result.json").write_text(json.dumps(result, indent=1))
+    return result
+
+
+def workers():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m agate.characterize")
+    parser.add_argument("corners", nargs="+", help="corner names of char/corners.toml")
+    parser.add_argument("--cells", nargs="*", help="default: every cell of char/cells.toml")
+    parser.add_argument("--netlists", default=EXTRACTED)
+    parser.add_argument("--lef", default=LEF)
+    parser.add_argument("--workdir", default=WORK)
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--jobs", type=int, default=workers())
+    args = parser.parse_args(argv)
+
+    from agate import liberty
+
+    try:
+        corners = read_corners()
+        cells, verilog_load = read_cells()
+        unknown = [name for name in args.corners if name not in corners]
+        if unknown:
+            raise CharError(f"no corner {unknown[0]} in {CORNERS} "
+                            f"(known: {', '.join(corners)})")
+        names = args.cells or list(cells)
+        unknown = [name for name in names if name not in cells]
+        if unknown:
+            raise CharError(f"no cell {unknown[0]} in {CELLS}")
+
+        options = spice_options()
+        jobs = [(cells[name], corners[corner], f"{args.netlists}/{name}.spice",
+                 pathlib.Path(args.workdir) / corner / name, options)
+                for corner in args.corners for name in names if cells[name].function]
+        started = time.monotonic()
+        results = {}
+        with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            for job, result in zip(jobs, pool.map(task, jobs)):
+                results[(job[1].name, job[0].name)] = result
+                print(f"{job[0].name:<15} {job[1].name:<14} {result['seconds']:7.1f} s "
+                      f"{len(result['points']):4d} points {result['sessions']} sessions")
+
+        for corner in args.corners:
+            path = pathlib.Path(args.out) / f"agate_{corner}.lib"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            text = liberty.library(corners[corner], [cells[name] for name in names],
+                                   {name: results.get((corner, name)) for name in names},
+                                   args.lef, verilog_load, args.netlists)
+            path.write_text(text)
+            print(f"wrote {path}")
+        print(f"characterised {len(jobs)} cell corners in "
+              f"{time.monotonic() - started:.0f} s with {args.jobs} workers")
+    except CharError as error:
+        print(f"characterize: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+* agate_inv_1, netlist cut off before its .ends line
+.subckt agate_inv_1 A Y VGND VNB VPB VPWR
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15

@@ -1,0 +1,544 @@
+# ------------------------------------------------------------------
+# test_characterize.py    tests of the characteriser and its views
+# ------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+from agate import characterize, liberty, verilog
+from agate.characterize import Arc, CharError, Point
+
+ROOT      = pathlib.Path(__file__).parent.parent
+CASES     = ROOT / "tests" / "cases" / "characterize"
+EXTRACTED = ROOT / "build" / "extracted"
+MODELS    = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return characterize.read_corners(ROOT / characterize.CORNERS)
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return characterize.read_cells(ROOT / characterize.CELLS)[0]
+
+
+def aoi21():
+    # Pin C passes its edge under three side states, which exercises
+    # the pick of the slowest
+    return characterize.Cell("test_aoi21", "!(A&B|C)", (1.0, 2.0), "test cell")
+
+
+# ==================================================================
+# Functions and arcs
+# ==================================================================
+
+@pytest.mark.parametrize("function, truth", [
+    ("!A",        {(0,): 1, (1,): 0}),
+    ("!(A&B&C)",  {(1, 1, 1): 0, (0, 1, 1): 1, (1, 1, 0): 1}),
+    ("!(A|B|C)",  {(0, 0, 0): 1, (0, 0, 1): 0, (1, 0, 0): 0}),
+    ("!(A&B|C)",  {(1, 1, 0): 0, (0, 1, 0): 1, (0, 0, 1): 0}),
+])
+def test_functions(function, truth):
+    pins = characterize.pins_of(function)
+    for levels, expected in truth.items():
+        assert characterize.evaluate(function, dict(zip(pins, levels))) == bool(expected)
+
+
+@pytest.mark.parametrize("function", ["!(A&", "A&&B", "A B", "!(A", "A+B", ""])
+def test_garbled_function_fails(function):
+    with pytest.raises(CharError):
+        characterize.evaluate(function, {"A": 1, "B": 0})
+
+
+def test_nand3_arcs(cells):
+    found = characterize.arcs(cells["agate_nand3_1"])
+    assert len(found) == 6
+    for arc in found:
+        assert all(level == 1 for _, level in arc.side)
+        assert characterize.output_rises(cells["agate_nand3_1"], arc) != arc.rising
+    assert characterize.unateness(cells["agate_nor3_1"], "B") == "negative_unate"
+
+
+def test_side_states_of_aoi21():
+    sides = {arc.side for arc in characterize.arcs(aoi21()) if arc.pin == "C" and arc.rising}
+    assert sides == {(("A", 0), ("B", 0)), (("A", 0), ("B", 1)), (("A", 1), ("B", 0))}
+
+
+# ==================================================================
+# Tables
+# ==================================================================
+
+def fake_result(cell, delays):
+    # delays maps (pin, side, rising) to a delay in ns at every point
+    points = []
+    for arc in characterize.arcs(cell):
+        for slew in (10.0, 20.0):
+            for load in cell.loads_ff:
+                delay = delays.get((arc.pin, arc.side, arc.rising), 1.0)
+                points.append({"pin": arc.pin, "side": [list(pair) for pair in arc.side],
+                               "rising": arc.rising, "slew_ns": slew, "load_ff": load,
+                               "window_ns": 100.0, "delay_ns": delay,
+                               "transition_ns": 2 * delay, "capacitance_ff": delay,
+                               "energy_fj": 0.5})
+    return {"points": points}
+
+
+@pytest.mark.parametrize("first, second", [(5.0, 7.0), (7.0, 5.0)])
+def test_slowest_side_state_in_both_orders(first, second):
+    cell = aoi21()
+    corner = characterize.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0, False)
+    slow_side = (("A", 0), ("B", 1))
+    fast_side = (("A", 1), ("B", 0))
+    result = fake_result(cell, {("C", slow_side, True): first,
+                                ("C", fast_side, True): second})
+    made = characterize.tables(cell, corner, result)
+    # C rising makes the output fall
+    assert made[("C", "fall")]["delay_ns"][0][0] == max(first, second)
+    assert made[("C", "fall")]["transition_ns"][1][1] == 2 * max(first, second)
+
+
+@pytest.mark.parametrize("values", [[1.0, 3.0, 2.0], [3.0, 1.0, 2.0], [2.0, 1.0, 3.0]])
+def test_worst_in_every_order(values):
+    assert characterize.worst(values) == 3.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(CharError):
+        characterize.worst([])
+
+
+def test_missing_table_point_fails(cells):
+    cell = cells["agate_inv_1"]
+    corner = characterize.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0, False)
+    result = fake_result(cell, {})
+    result["points"].pop()
+    with pytest.raises(CharError):
+        characterize.tables(cell, corner, result)
+
+
+# ==================================================================
+# max_capacitance
+# ==================================================================
+
+LOADS = (1.0, 2.0, 4.0)
+TRANSITIONS = [[10.0, 20.0, 40.0],
+               [12.0, 22.0, 38.0]]
+
+
+@pytest.mark.parametrize("limit, load", [
+    (11.9, 1.0),                # below the first load's slowest: held to the grid
+    (12.0, 1.0),
+    (17.0, 1.5),                # halfway between 12 and 22
+    (31.0, 3.0),                # halfway between 22 and 40
+    (40.0, 4.0),
+    (40.1, 4.0),                # past the last load's slowest: held to the grid
+])
+def test_max_capacitance_just_past_each_bound(limit, load):
+    assert characterize.max_capacitance((10.0, 20.0), LOADS, TRANSITIONS, limit) == \
+        pytest.approx(load)
+
+
+def test_max_capacitance_takes_the_slowest_row_in_both_orders():
+    swapped = [TRANSITIONS[1], TRANSITIONS[0]]
+    for rows in (TRANSITIONS, swapped):
+        assert characterize.max_capacitance((10.0, 20.0), LOADS, rows, 17.0) == \
+            pytest.approx(1.5)
+
+
+# ==================================================================
+# Grids and settings
+# ==================================================================
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_corner_table_is_read(corners):
+    assert {"tt_025C_0v50", "ss_n40C_0v50", "sf_n40C_0v50", "fs_n40C_0v50"} <= set(corners)
+    assert corners["ss_n40C_0v50"].temp == -40
+
+
+def test_verilog_slew_off_the_grid_fails(tmp_path):
+    text = (CASES / "corners.toml").read_text().replace("verilog_slew_ns = 90",
+                                                        "verilog_slew_ns = 91")
+    with pytest.raises(CharError, match="not a point of its grid"):
+        characterize.read_corners(write(tmp_path / "corners.toml", text))
+
+
+def test_falling_grid_fails(tmp_path):
+    text = (CASES / "corners.toml").read_text().replace("[10, 30, 90]", "[10, 90, 30]")
+    with pytest.raises(CharError, match="rising"):
+        characterize.read_corners(write(tmp_path / "corners.toml", text))
+
+
+def test_missing_corner_table_fails(tmp_path):
+    with pytest.raises(CharError, match="missing"):
+        characterize.read_corners(tmp_path / "corners.toml")
+
+
+def test_garbled_corner_table_fails(tmp_path):
+    with pytest.raises(CharError):
+        characterize.read_corners(write(tmp_path / "corners.toml", "[tt\nvdd = "))
+
+
+def test_cell_grid_without_the_verilog_load_fails(tmp_path):
+    text = (ROOT / characterize.CELLS).read_text().replace("[1, 3, 6, 16, 48]",
+                                                            "[1, 3, 7, 16, 48]", 1)
+    with pytest.raises(CharError, match="verilog_load_ff"):
+        characterize.read_cells(write(tmp_path / "cells.toml", text))
+
+
+def test_unknown_corner_exits_nonzero(capsys):
+    assert characterize.main(["nokit_025C_0v50"]) == 1
+    assert "no corner nokit_025C_0v50" in capsys.readouterr().err
+
+
+# ==================================================================
+# Netlists and ngspice output
+# ==================================================================
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharError, match="missing"):
+        characterize.read_ports(tmp_path / "agate_inv_1.spice", "agate_inv_1")
+
+
+def test_netlist_without_ends_fails():
+    with pytest.raises(CharError, match=".ends"):
+        characterize.read_ports(CASES / "no_ends_agate_inv_1.spice", "agate_inv_1")
+
+
+def test_netlist_of_another_cell_fails():
+    with pytest.raises(CharError, match="not one"):
+        characterize.read_ports(CASES / "no_ends_agate_inv_1.spice", "agate_inv_4")
+
+
+def test_output_is_read():
+    seen, leaks = characterize.parse_output((CASES / "output.log").read_text())
+    assert leaks == {"0": pytest.approx(2.3e-13), "1": pytest.approx(8.1e-12)}
+    assert seen[0]["delay"] == pytest.approx(4.7e-8)
+    assert seen[1] is None          # a failed measure, to run again
+
+
+@pytest.mark.parametrize("change", [
+    ("AGATE_ARC 0 4.7E-08", "AGATE_ARC 0 4.7E-0x"),
+    ("AGATE_ARC 0 4.7E-08", "AGATE_ARC 0 nan"),
+    ("AGATE_LEAK 1 8.1E-12", "AGATE_LEAK 1 8.1E-12 3"),
+    ("AGATE_LEAK 1 8.1E-12", "AGATE_LEAK 0 8.1E-12"),
+    ("AGATE_ARC 1 ", "AGATE_ARC 0 "),
+    ("AGATE_ARC 0 4.7E-08", "AGATE_ARC 0 1 2 3 4 5 6 4.7E-08"),
+    ("Note:", "doAnalyses: TRAN:  Timestep too small; aborted"),
+])
+def test_garbled_output_fails(change):
+    text = (CASES / "output.log").read_text()
+    assert change[0] in text
+    with pytest.raises(CharError):
+        characterize.parse_output(text.replace(change[0], change[1], 1))
+
+
+# ==================================================================
+# Sessions, with ngspice replaced by a writer of its output
+# ==================================================================
+
+def replay(cell, corner, settle=True, skip_leak=False, code=0):
+    # Writes what ngspice would print for the deck, each edge settled
+    # unless told otherwise
+    def fake(folder, deck, log):
+        text = (folder / deck).read_text()
+        lines = [] if skip_leak else [f"AGATE_LEAK {state} 1e-12"
+                                      for state in re.findall(r"echo AGATE_LEAK (\d+)", text)]
+        points = {point.index: point for point in characterize.plan(cell, corner)}
+        for index in re.findall(r"echo AGATE_ARC (\d+)", text):
+            point = points[int(index)]
+            rises = characterize.output_rises(cell, point.arc)
+            end = corner.vdd if rises == settle else 0.0
+            charge = 1e-16 if point.arc.rising else -1e-16
+            lines.append(f"AGATE_ARC {index} 2e-8 3e-8 {charge} 1e-16 {end}")
+        (folder / log).write_text("\n".join(lines) + "\n")
+        return code
+    return fake
+
+
+def test_session_writes_every_point(tmp_path, monkeypatch, cells, corners):
+    cell, corner = cells["agate_inv_1"], corners["tt_025C_0v50"]
+    monkeypatch.setattr(characterize, "ngspice", replay(cell, corner))
+    result = characterize.characterise(cell, corner, CASES / "agate_inv_1.spice", tmp_path)
+    assert len(result["points"]) == 2 * 25
+    assert result["sessions"] == 1
+    assert set(result["leakage_nw"]) == {"0", "1"}
+
+
+def test_unsettled_points_fail_after_the_retries(tmp_path, monkeypatch, cells, corners):
+    cell, corner = cells["agate_inv_1"], corners["tt_025C_0v50"]
+    monkeypatch.setattr(characterize, "ngspice", replay(cell, corner, settle=False))
+    with pytest.raises(CharError, match="never settled"):
+        characterize.characterise(cell, corner, CASES / "agate_inv_1.spice", tmp_path)
+    assert len(list(tmp_path.glob("session_*.sp"))) == characterize.RETRIES + 1
+
+
+def test_missing_leakage_fails(tmp_path, monkeypatch, cells, corners):
+    cell, corner = cells["agate_inv_1"], corners["tt_025C_0v50"]
+    monkeypatch.setattr(characterize, "ngspice", replay(cell, corner, skip_leak=True))
+    with pytest.raises(CharError, match="no leakage"):
+        characterize.characterise(cell, corner, CASES / "agate_inv_1.spice", tmp_path)
+
+
+def test_ngspice_exit_code_fails(tmp_path, monkeypatch, cells, corners):
+    cell, corner = cells["agate_inv_1"], corners["tt_025C_0v50"]
+    monkeypatch.setattr(characterize, "ngspice", replay(cell, corner, code=1))
+    with pytest.raises(CharError, match="exited with 1"):
+        characterize.characterise(cell, corner, CASES / "agate_inv_1.spice", tmp_path)
+
+
+def test_wrong_ports_fail(tmp_path, cells, corners):
+    with pytest.raises(CharError, match="has ports"):
+        characterize.characterise(cells["agate_inv_1"], corners["tt_025C_0v50"],
+                                  CASES / "ports_agate_inv_1.spice", tmp_path)
+
+
+def test_wrong_sign_of_input_charge_fails(cells, corners):
+    cell, corner = cells["agate_inv_1"], corners["tt_025C_0v50"]
+    point = Point(0, Arc("A", (), True), 10.0, 1.0, 100.0)
+    raw = {"delay": 2e-8, "slew": 3e-8, "charge": -1e-16, "drawn": 1e-16, "y_end": 0.0}
+    with pytest.raises(CharError, match="wrong sign"):
+        characterize.figures(cell, corner, point, raw, {"0": 1e-12, "1": 1e-12})
+
+
+@pytest.mark.parametrize("y_end, settled", [(0.0049, True), (0.0051, False)])
+def test_settling_just_past_its_bound(cells, corners, y_end, settled):
+    cell, corner = cells["agate_inv_1"], corners["tt_025C_0v50"]
+    point = Point(0, Arc("A", (), True), 10.0, 1.0, 100.0)
+    raw = {"delay": 2e-8, "slew": 3e-8, "charge": 1e-16, "drawn": 1e-16, "y_end": y_end}
+    result = characterize.figures(cell, corner, point, raw, {"0": 1e-12, "1": 1e-12})
+    assert (result is not None) == settled
+
+
+def test_energy_subtracts_the_load_on_a_rising_output_only(cells, corners):
+    # 1 fC drawn at 0.5 V is 0.5 fJ; 1 fF of load at 0.5 V is 0.25 fJ
+    cell, corner = cells["agate_inv_1"], corners["tt_025C_0v50"]
+    leak = {"0": 0.0, "1": 0.0}
+    raw = {"delay": 2e-8, "slew": 3e-8, "drawn": 1e-15}
+    falling_input = Point(0, Arc("A", (), False), 10.0, 1.0, 100.0)
+    rising_input = Point(1, Arc("A", (), True), 10.0, 1.0, 100.0)
+    up = characterize.figures(cell, corner, falling_input, {**raw, "charge": -1e-16,
+                                                            "y_end": 0.5}, leak)
+    down = characterize.figures(cell, corner, rising_input, {**raw, "charge": 1e-16,
+                                                             "y_end": 0.0}, leak)
+    assert up["energy_fj"] == pytest.approx(0.25)
+    assert down["energy_fj"] == pytest.approx(0.5)
+
+
+# ==================================================================
+# Liberty reader
+# ==================================================================
+
+def test_committed_liberty_is_read():
+    top = liberty.parse((ROOT / "lib" / "agate_tt_025C_0v50.lib").read_text())
+    assert {group.args[0] for group in top.find("cell")} >= {"agate_inv_1", "agate_tap_1"}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "library (x) {",
+    "library (x) { cell (a) { area : 1 } }",
+    "cell (x) { }",
+    "library (x) { } extra",
+])
+def test_garbled_liberty_fails(text):
+    with pytest.raises(CharError):
+        liberty.parse(text)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(CharError, match="missing"):
+        verilog.read_library(tmp_path / "agate_tt_025C_0v50.lib")
+
+
+# ==================================================================
+# Verilog delays against the Liberty tables
+# ==================================================================
+
+SPECIFY = re.compile(r"\((\w+) => Y\) = \(([\d.:]+), ([\d.:]+)\);")
+
+
+def table_entry(path, cell, pin, kind, slew_ns, load_pf):
+    # A second reading of the file: the row and column are found here
+    text = (ROOT / "lib" / path).read_text()
+    body = text[text.index(f"cell ({cell})"):]
+    body = body[:body.index("\n    cell (") if "\n    cell (" in body else None]
+    timing = re.search(r'related_pin : "%s";(.*?)\n            }' % pin, body, re.DOTALL).group(1)
+    table = re.search(r"%s \((\w+)\) \{\s*values \((.*?)\);" % kind, timing, re.DOTALL)
+    template = re.search(r"lu_table_template \(%s\) \{(.*?)\}" % table.group(1), text,
+                         re.DOTALL).group(1)
+    slews = [float(word) for word in re.search(r'index_1 \("(.*?)"\)', template).group(1).split(",")]
+    loads = [float(word) for word in re.search(r'index_2 \("(.*?)"\)', template).group(1).split(",")]
+    rows = [[float(word) for word in line.split(",")]
+            for line in re.findall(r'"([^"]*)"', table.group(2))]
+    return rows[slews.index(slew_ns)][loads.index(load_pf)]
+
+
+@pytest.mark.parametrize("cell", ["agate_inv_1", "agate_inv_4", "agate_nand3_1",
+                                  "agate_nor3_1"])
+def test_verilog_delays_are_the_stated_table_entries(cell, corners):
+    text = (ROOT / "verilog" / f"{cell}.v").read_text()
+    tt, ss = corners["tt_025C_0v50"], corners["ss_n40C_0v50"]
+    load_pf = characterize.read_cells(ROOT / characterize.CELLS)[1] * 1e-3
+    paths = SPECIFY.findall(text)
+    assert paths, f"{cell} has no specify paths"
+    for pin, rise, fall in paths:
+        for edge, triple in (("rise", rise), ("fall", fall)):
+            low, typical, high = (float(word) for word in triple.split(":"))
+            expected_tt = table_entry("agate_tt_025C_0v50.lib", cell, pin, f"cell_{edge}",
+                                      tt.verilog_slew_ns, load_pf)
+            expected_ss = table_entry("agate_ss_n40C_0v50.lib", cell, pin, f"cell_{edge}",
+                                      ss.verilog_slew_ns, load_pf)
+            assert typical == pytest.approx(expected_tt, abs=6e-4)
+            assert low == typical
+            assert high == pytest.approx(expected_ss, abs=6e-4)
+
+
+def test_verilog_rise_and_fall_differ_in_the_stated_order():
+    # At ss the NAND3's rise is half as slow again as its fall, so a
+    # swapped pair cannot pass the test above
+    text = (ROOT / "verilog" / "agate_nand3_1.v").read_text()
+    pin, rise, fall = SPECIFY.findall(text)[0]
+    assert float(rise.split(":")[2]) > 1.2 * float(fall.split(":")[2])
+
+
+def test_verilog_entry_off_the_grid_fails(corners):
+    top, templates = verilog.read_library(ROOT / "lib" / "agate_tt_025C_0v50.lib")
+    group = top.one("cell", "agate_inv_1")
+    slews = corners["tt_025C_0v50"].slews_ns
+    assert verilog.entry(group, "A", "cell_rise", slews[-1], 0.006, templates) > 0
+    with pytest.raises(CharError, match="no entry"):
+        verilog.entry(group, "A", "cell_rise", slews[-1] * 1.01, 0.006, templates)
+    with pytest.raises(CharError, match="no entry"):
+        verilog.entry(group, "A", "cell_rise", slews[0], 0.001 * 0.99, templates)
+
+
+# ==================================================================
+# Second simulations
+# ==================================================================
+
+def ngspice(folder, text):
+    (folder / "run.sp").write_text(text)
+    return subprocess.run(["ngspice", "-n", "-D", "ngbehavior=hsa", "-b", "run.sp"],
+                          cwd=folder, capture_output=True, text=True)
+
+
+def crossings(path, level):
+    times, values = [], []
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if len(words) == 2:
+            times.append(float(words[0]))
+            values.append(float(words[1]))
+    found = []
+    for index in range(1, len(times)):
+        low, high = values[index - 1], values[index]
+        if (low - level) * (high - level) < 0:
+            share = (level - low) / (high - low)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def slowest_arc(lib, cell):
+    # The arc and slew whose transition in the last load column is the
+    # greatest, read from the file
+    top, templates = verilog.read_library(ROOT / "lib" / lib)
+    group = top.one("cell", cell)
+    output = group.one("pin", "Y")
+    best = None
+    for timing in output.find("timing"):
+        for edge in ("rise", "fall"):
+            template, rows = liberty.table(timing, f"{edge}_transition")
+            slews = templates[template][0]
+            for slew, row in zip(slews, rows):
+                if best is None or row[-1] > best[0]:
+                    best = (row[-1], timing.attributes["related_pin"], edge, slew)
+    return float(output.attributes["max_capacitance"]), best
+
+
+def test_nand3_max_capacitance_against_a_second_simulation(tmp_path, corners):
+    # At max_capacitance the slowest edge must end at the grid's last slew
+    corner = corners["ss_n40C_0v50"]
+    limit_pf, (_, pin, edge, slew) = slowest_arc("agate_ss_n40C_0v50.lib", "agate_nand3_1")
+    assert limit_pf < 0.048, "the limit must come from the slew, not the grid"
+    ramp = slew / 0.6
+    rising_input = edge == "fall"
+    start, end = (0, 0.5) if rising_input else (0.5, 0)
+    sources = {name: "0.5" for name in "abc"}
+    sources[pin.lower()] = f"pwl(0 {start} 1u {start} {1 + ramp / 1000:.6g}u {end})"
+    deck = f"""\
+* NAND3 at its max_capacitance
+.lib {os.environ['PDK_ROOT']}/{MODELS} ss
+.temp -40
+.option gmin=1e-18 abstol=1e-18
+.include "{EXTRACTED}/agate_nand3_1.spice"
+X1 a b c y vgnd vnb vpb vpwr agate_nand3_1
+va a 0 {sources['a']}
+vb b 0 {sources['b']}
+vc c 0 {sources['c']}
+vpwr vpwr 0 0.5
+vpb vpb 0 0.5
+vgnd vgnd 0 0
+vnb vnb 0 0
+cload y 0 {limit_pf * 1e-12:.6g}
+.control
+tran 20n 600u 0 100n
+wrdata y.txt v(y)
+.endc
+.end
+"""
+    done = ngspice(tmp_path, deck)
+    assert done.returncode == 0, done.stdout + done.stderr
+    low, high = crossings(tmp_path / "y.txt", 0.1), crossings(tmp_path / "y.txt", 0.4)
+    assert len(low) == 1 and len(high) == 1
+    assert (high[0] > low[0]) == (edge == "rise")
+    transition_ns = abs(high[0] - low[0]) * 1e9
+    assert transition_ns == pytest.approx(corner.slews_ns[-1], rel=0.05)
+
+
+def test_internal_energy_against_output_net_capacitance(tmp_path):
+    # Rise plus fall internal energy of agate_inv_1 at its fastest input
+    # slew and least load is the output net's own C V^2, with that C
+    # taken here from two small-signal runs at the output's two levels
+    top, _ = verilog.read_library(ROOT / "lib" / "agate_tt_025C_0v50.lib")
+    power = top.one("cell", "agate_inv_1").one("pin", "Y").one("internal_power")
+    energy_pj = sum(liberty.table(power, f"{edge}_power")[1][0][0] for edge in ("rise", "fall"))
+
+    deck = f"""\
+* output net capacitance of agate_inv_1
+.lib {os.environ['PDK_ROOT']}/{MODELS} tt
+.temp 25
+.option gmin=1e-18 abstol=1e-18
+.include "{EXTRACTED}/agate_inv_1.spice"
+X1 a y vgnd vnb vpb vpwr agate_inv_1
+va a 0 0
+vpwr vpwr 0 0.5
+vpb vpb 0 0.5
+vgnd vgnd 0 0
+vnb vnb 0 0
+iy 0 y dc 0 ac 1
+.control
+ac lin 1 100meg 100meg
+let c_high = imag(1 / v(y)) / (2 * pi * 100e6)
+echo c_high = $&c_high
+alter va dc=0.5
+ac lin 1 100meg 100meg
+let c_low = imag(1 / v(y)) / (2 * pi * 100e6)
+echo c_low = $&c_low
+.endc
+.end
+"""
+    done = ngspice(tmp_path, deck)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = dict(re.findall(r"^(c_\w+) = (\S+)$", done.stdout, re.MULTILINE))
+    capacitance = (float(values["c_high"]) + float(values["c_low"])) / 2
+    assert energy_pj * 1e-12 == pytest.approx(capacitance * 0.5 ** 2, rel=0.15)
