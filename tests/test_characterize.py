@@ -220,7 +220,7 @@ def test_netlist_of_another_cell_fails():
 
 
 def test_output_is_read():
-    seen, leaks = characterize.parse_output((CASES / "output.log").read_text())
+    seen, leaks = characterize.parse_output((CASES / "output.txt").read_text())
     assert leaks == {"0": pytest.approx(2.3e-13), "1": pytest.approx(8.1e-12)}
     assert seen[0]["delay"] == pytest.approx(4.7e-8)
     assert seen[1] is None          # a failed measure, to run again
@@ -236,7 +236,7 @@ def test_output_is_read():
     ("Note:", "doAnalyses: TRAN:  Timestep too small; aborted"),
 ])
 def test_garbled_output_fails(change):
-    text = (CASES / "output.log").read_text()
+    text = (CASES / "output.txt").read_text()
     assert change[0] in text
     with pytest.raises(CharError):
         characterize.parse_output(text.replace(change[0], change[1], 1))
