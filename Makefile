@@ -26,6 +26,8 @@ BUILT_LEF  := $(CELLS:%=build/lef/%.lef)
 EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
 LIBERTY    := $(SIGNED:%=build/lib/agate_%.lib)
 VERILOG    := $(CELLS:%=build/verilog/%.v)
+KIT_CELLS  := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand3_1 \
+              sky130_fd_sc_hd__nor3_1
 CHARACTER  := agate/characterize.py agate/liberty.py char/corners.toml char/cells.toml \
               $(EXTRACTED) $(BUILT_LEF) $(CONFIG)
 
@@ -33,7 +35,8 @@ CHARACTER  := agate/characterize.py agate/liberty.py char/corners.toml char/cell
 # Views
 # ==================================================================
 
-.PHONY: all schematics layouts lef extract liberty verilog views signoff rules test check clean
+.PHONY: all schematics layouts lef extract liberty verilog views compare signoff rules test \
+        check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -79,6 +82,15 @@ build/lib/agate_%.lib: $(CHARACTER)
 
 $(VERILOG) &: $(LIBERTY) agate/verilog.py char/cells.toml
 	$(PYTHON) -m agate.verilog
+
+# The hd cells of the comparison, from the kit's layouts
+build/extracted/sky130_fd_sc_hd__%.spice: $(CONFIG)
+	@mkdir -p $(@D)
+	signoff extract $(CONFIG) sky130_fd_sc_hd__$* > build/extracted/sky130_fd_sc_hd__$*.log 2>&1 \
+	    || { cat build/extracted/sky130_fd_sc_hd__$*.log; exit 1; }
+
+compare: $(EXTRACTED) $(KIT_CELLS:%=build/extracted/%.spice) agate/compare.py $(CHARACTER)
+	$(PYTHON) -m agate.compare
 
 # Only make views refreshes the committed views, so that signoff's
 # rebuilt check compares them with a separate build

@@ -487,9 +487,11 @@ def figures(cell, corner, point, raw, leakage):
 
     if abs(raw["y_end"] - final) > SETTLED * vdd:
         return None
-    if raw["delay"] <= 0 or raw["slew"] <= 0:
+    # A delay may be negative, where a slow ramp meets a skewed trip
+    # point (agate_inv_4 at sf and -40 C), but a transition may not
+    if raw["slew"] <= 0:
         raise CharError(f"{cell.name} at {corner.name}: point {point.index} has "
-                        f"delay {raw['delay']:g} s and slew {raw['slew']:g} s")
+                        f"transition {raw['slew']:g} s")
     if (raw["charge"] > 0) != point.arc.rising:
         raise CharError(f"{cell.name} at {corner.name}: point {point.index} input "
                         f"charge {raw['charge']:g} C has the wrong sign")

@@ -99,8 +99,11 @@ not built yet, the work that will bring it is named.
      - Each ``specify`` delay is a min:typ:max triple with typ from the tt
        table and max from the ss table. The first leaf confirms with
        ``signoff run --only liberty`` that the check reads it this way,
-       and a 'tool:' row records it if not.
-     - Not built yet. Comes with the leaf Liberty and Verilog timing.
+       and a 'tool:' row records it if not. The check accepts the
+       triples at both corners, so no 'tool:' row was needed.
+     - The ``liberty`` check of ``signoff run signoff/library.toml`` on
+       every landing, and ``tests/test_characterize.py``, which reads
+       the table entry behind each delay.
    * - F7
      - The stack study's two benches were to agree within sampling error.
        The spread figure from 300 samples has about 4.2% standard error,
@@ -205,7 +208,11 @@ not built yet, the work that will bring it is named.
      - Accepted as a trade. The NOR3's rise at ss is 1.8 times faster and
        its area is half, and the one longer stack tried (L = 0.16 um)
        misses the 25 us rise. Both cells' notes give the figures per
-       state.
+       state. These figures were taken at ngspice's default gmin, which
+       adds 0.5 pA across each reverse-biased junction. With the gmin of
+       1e-18 that every simulation now uses, the NOR3's mean is 3.28 pA
+       at 25 C and 1603 pA at 125 C, and the NAND3's all-high state
+       1.56 pA and 1612 pA.
      - The ``leaf_leakage`` bench of ``signoff/library.toml`` reports
        every state at both corners on every landing, and the energy
        study will report the macro's leakage.

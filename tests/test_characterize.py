@@ -319,6 +319,19 @@ def test_settling_just_past_its_bound(cells, corners, y_end, settled):
     assert (result is not None) == settled
 
 
+@pytest.mark.parametrize("delay, slew, passes", [(-2e-8, 3e-8, True), (2e-8, 0.0, False)])
+def test_negative_delay_passes_and_empty_transition_fails(cells, corners, delay, slew, passes):
+    cell, corner = cells["agate_inv_1"], corners["tt_025C_0v50"]
+    point = Point(0, Arc("A", (), True), 10.0, 1.0, 100.0)
+    raw = {"delay": delay, "slew": slew, "charge": 1e-16, "drawn": 1e-16, "y_end": 0.0}
+    if passes:
+        result = characterize.figures(cell, corner, point, raw, {"0": 1e-12, "1": 1e-12})
+        assert result["delay_ns"] == pytest.approx(-20.0)
+    else:
+        with pytest.raises(CharError, match="transition"):
+            characterize.figures(cell, corner, point, raw, {"0": 1e-12, "1": 1e-12})
+
+
 def test_energy_subtracts_the_load_on_a_rising_output_only(cells, corners):
     # 1 fC drawn at 0.5 V is 0.5 fJ; 1 fF of load at 0.5 V is 0.25 fJ
     cell, corner = cells["agate_inv_1"], corners["tt_025C_0v50"]
@@ -542,3 +555,55 @@ echo c_low = $&c_low
     values = dict(re.findall(r"^(c_\w+) = (\S+)$", done.stdout, re.MULTILINE))
     capacitance = (float(values["c_high"]) + float(values["c_low"])) / 2
     assert energy_pj * 1e-12 == pytest.approx(capacitance * 0.5 ** 2, rel=0.15)
+
+
+# ==================================================================
+# hd comparison
+# ==================================================================
+
+def compared_points(first, second):
+    # Input A and B of a NAND2-like cell; the output rises on a falling input
+    return {"cell": "test", "leakage_nw": {"00": 1e-3, "11": 3e-3},
+            "points": [
+                {"pin": "A", "rising": False, "delay_ns": first, "energy_fj": 0.4,
+                 "capacitance_ff": 1.0},
+                {"pin": "A", "rising": True, "delay_ns": 5.0, "energy_fj": -0.1,
+                 "capacitance_ff": 1.2},
+                {"pin": "B", "rising": False, "delay_ns": second, "energy_fj": 9.0,
+                 "capacitance_ff": 7.0},
+                {"pin": "B", "rising": True, "delay_ns": 4.0, "energy_fj": 9.0,
+                 "capacitance_ff": 7.0}]}
+
+
+@pytest.mark.parametrize("first, second", [(10.0, 12.0), (12.0, 10.0)])
+def test_comparison_takes_the_slowest_input_in_both_orders(first, second):
+    from agate import compare
+    row = compare.summary(compared_points(first, second), 0.5)
+    assert row["rise_ns"] == 12.0
+    assert row["fall_ns"] == 5.0
+    assert row["energy_fj"] == pytest.approx(0.3)
+    assert row["input_ff"] == pytest.approx(1.2)
+    assert row["leak_pw"] == pytest.approx(2.0)
+
+
+def test_comparison_of_no_points_fails():
+    from agate import compare
+    with pytest.raises(CharError):
+        compare.summary({"cell": "test", "points": [], "leakage_nw": {}}, 0.5)
+
+
+def test_comparison_reports_only_an_unfinished_edge(monkeypatch, cells, corners):
+    from agate import compare
+
+    def never(*args):
+        raise CharError("test at tt: 2 points never settled or measured")
+
+    def broken(*args):
+        raise CharError("netlist x is missing")
+
+    job = (cells["agate_inv_1"], corners["tt_025C_0v50"], "x.spice", "folder", "")
+    monkeypatch.setattr(compare, "characterise", never)
+    assert "failed" in compare.run(job)
+    monkeypatch.setattr(compare, "characterise", broken)
+    with pytest.raises(CharError, match="missing"):
+        compare.run(job)

@@ -33,13 +33,51 @@ static levels at the skew corners, a rise of at most 25 us into four
 `cells/<cell>/notes.rst` give the candidates and the runs behind each
 choice. The NOR3 is four sites wide with one pull-up stack. The NAND3
 stays at five sites, one more than the kit's, because pull-ups short
-enough for four sites cannot hold its low level at fs and 125 C. The decoder macro and its dual-port variant, the other leaves
-(NAND2, NOR2, AOI21, OAI21, AOI22 and OAI22), the cells' Liberty and
-Verilog timing, the routed block and the minimum-supply, stack and energy
-studies are not built yet. Each of them is a row of the pending list,
-`signoff/pending`.
+enough for four sites cannot hold its low level at fs and 125 C. The
+decoder macro and its dual-port variant, the other leaves (NAND2, NOR2,
+AOI21, OAI21, AOI22 and OAI22), the routed block, the datasheets and the
+minimum-supply, stack and energy studies are not built yet. Each of them
+is a row of the pending list, `signoff/pending`.
 
-## 2. Cell template
+## 2. Timing views
+
+Every cell has a Liberty view at the two signed-off corners and a
+behavioural Verilog model. The characteriser (`python3 -m agate.characterize`)
+simulates the netlist that `signoff extract` writes, with the combined
+sky130 models, in ngspice 45. One ngspice session serves one cell at one
+corner and runs every arc, input slew and load from a `.control` block
+with `alterparam` and `reset`. Sessions are spread over a pool of
+`nproc` workers, each in its own folder under `build/char/<corner>/<cell>/`.
+The definitions of every figure are in the header comment of each Liberty
+file.
+
+The corners and their slew grids are in `char/corners.toml`, and the
+cells' functions and load grids in `char/cells.toml`. The files below are
+committed.
+
+| file                          | corner                 | signed off |
+|-------------------------------|------------------------|------------|
+| `lib/agate_tt_025C_0v50.lib`  | tt, 0.50 V, 25 C       | yes        |
+| `lib/agate_ss_n40C_0v50.lib`  | ss, 0.50 V, -40 C      | yes        |
+| `verilog/<cell>.v`            | both, as min:typ:max   | yes        |
+
+A delay at ss and -40 C is about a hundred times the tt one, so each
+`specify` delay is a triple of Liberty entries at one slew and load, with
+min and typ from the tt table and max from the ss table. The slew is
+90 ns at tt and 9 us at ss, and the load is 6 fF, four `agate_inv_1`
+inputs. `make liberty CORNER=sf_n40C_0v50` (or `fs_n40C_0v50`) builds a
+skew corner into `build/lib/`. Those corners are not signed off, and the
+ss file does not bound them.
+
+At 0.5 V, tt and 25 C, into four `agate_inv_1` inputs, the agate cells'
+rise is 6 to 26 times faster than that of the hd cell of the same
+function, and their fall 1.7 to 4.7 times. At ss and -40 C three of the
+four hd cells never complete an output edge, and `inv_4` takes 1.7 ms to
+rise. The agate cells leak 27 to 320 times more at tt, because of their
+`nfet_01v8_lvt` pull-downs. The figures are in `doc/hd_comparison.rst`,
+which `make compare` writes.
+
+## 3. Cell template
 
 Every cell is 2.38 um high on the 0.46 um site `agate_site`
 (`lef/agate_site.lef`), with met1 rails 0.48 um wide and li1 pins. The
@@ -82,17 +120,20 @@ Cells are tapless. Magic's latch-up rules LU.2 and LU.3 in the kit's
 technology file reach 15 um from a tap contact, so the library's rule is
 that every diffusion lies within 14 um of a tap contact in its own row.
 
-## 3. Repository layout
+## 4. Repository layout
 
 The sources and committed views are placed as follows.
 
 | path              | holds                                                        |
 |-------------------|--------------------------------------------------------------|
-| `cells/<cell>/`   | schematic, symbol, layout script and Verilog model of a leaf |
-| `agate/`          | Python package of the project's benches                      |
+| `cells/<cell>/`   | schematic, symbol and layout script of a leaf                |
+| `agate/`          | Python package: benches, characteriser, view writers         |
+| `char/`           | corner table, cell functions and index grids                 |
 | `benches/`        | ngspice decks of the benches                                 |
 | `signoff/`        | sign-off configuration, locked limits and the pending list   |
 | `lef/`            | committed LEF views                                          |
+| `lib/`            | committed Liberty views                                      |
+| `verilog/`        | committed Verilog models                                     |
 | `doc/`            | design review, datasheets and reports                        |
 | `tests/`          | Python tests                                                 |
 | `tests/cases/`    | test inputs written by the project                           |
@@ -101,7 +142,7 @@ The sources and committed views are placed as follows.
 | `.ci/run`         | CI script                                                    |
 | `build/`          | every built view, never committed                            |
 
-## 4. Tools
+## 5. Tools
 
 The tools below must be on `PATH`, and the sky130A PDK must be installed
 under `$PDK_ROOT`. The third column gives what the build machine has.
@@ -123,23 +164,30 @@ Every tool that the specification names is served on the build machine at
 the version it names, so nothing is substituted. OpenSTA there is the `sta`
 command (3.1.0) that comes with OpenROAD rather than a package of its own.
 
-## 5. Set-up
+## 6. Set-up
 
 On a fresh machine with the tools above, two commands are run from the
 repository's root.
 
 ```
-make          # builds every view into build/ and the committed LEF
-make check    # sign-off, then the Python tests
+make          # builds the layouts, LEF and extracted netlists into build/
+make check    # characterisation, sign-off, then the Python tests
 ```
 
-`make -j$(nproc)` builds the cells in parallel. `.ci/run` installs the
-Python packages and any missing Debian package, checks the tools and their
-versions, and runs both commands from a clean clone with an empty `HOME`.
-It prints the core count, the wall time of each step and, at the end, the
-pending list. With `--tools-only` it stops after the tool check.
+`make -j$(nproc)` builds the cells in parallel. `make check` runs
+`make liberty verilog` first, which characterises both signed-off corners
+and writes the Verilog models into `build/`. The committed views in
+`lef/`, `lib/` and `verilog/` change only through `make views`, which
+copies the built ones over them, so that the sign-off's `rebuilt` check
+compares the committed files with a separate build. `make compare`
+writes the hd comparison. `.ci/run` installs the Python packages and any
+missing Debian package, checks the tools and their versions, and runs
+the build, the characterisation and `make check` from a clean clone with
+an empty `HOME`. It prints the core count, the wall time of each step
+and, at the end, the pending list. With `--tools-only` it stops after the
+tool check.
 
-## 6. Sign-off and checks
+## 7. Sign-off and checks
 
 `make check` runs `signoff run signoff/library.toml`, then the project's
 licon.9 check (`make rules`) and the Python tests. Only a run whose last
@@ -158,6 +206,12 @@ input state without a limit. signoff runs ngspice in its HSPICE mode
 (`ngbehavior=hsa`), and a plain run of the same deck can differ by a few
 percent, so the cells' notes and `tests/test_leaf_benches.py` pass
 `-D ngbehavior=hsa` to ngspice when they run a deck themselves.
+
+Every simulation of the sign-off, and the characteriser, runs with
+`gmin=1e-18 abstol=1e-18` from the `[spice]` table of
+`signoff/library.toml`. ngspice's default gmin of 1e-12 S puts 0.5 pA
+across every reverse-biased junction at 0.5 V, which is more than a
+whole cell's leakage at 25 C.
 
 The licon.9 check (`python3 -m agate.licon9`) keeps every poly contact
 0.11 um from PSDM on each cell's GDS, alone and between two taps, because
