@@ -17,13 +17,14 @@ import sys
 import time
 import tomllib
 
+from agate import spice
+
 CORNERS   = "char/corners.toml"
 CELLS     = "char/cells.toml"
 SIGNOFF   = "signoff/library.toml"
 EXTRACTED = "build/extracted"
 LEF       = "lef"
 WORK      = "build/char"
-MODELS    = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 OUTPUT    = "Y"
 GROUNDS   = ("VGND", "VNB")
@@ -311,33 +312,11 @@ def spice_options(path=SIGNOFF):
 
 
 def models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharError("PDK_ROOT is not set")
-    library = pathlib.Path(root) / MODELS
-    if not library.is_file():
-        raise CharError(f"model library {library} is missing")
-    return library
+    return spice.models(CharError)
 
 
 def read_ports(netlist, name):
-    path = pathlib.Path(netlist)
-    if not path.is_file():
-        raise CharError(f"netlist {path} is missing")
-    lines = []
-    for line in path.read_text(errors="replace").splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    headers = [line.split() for line in lines if line.lower().startswith(".subckt")]
-    mine = [words for words in headers if len(words) > 1 and words[1] == name]
-    if len(mine) != 1:
-        raise CharError(f"netlist {path} holds {len(mine)} subcircuits named {name}, not one")
-    if not any(line.lower().split()[:1] == [".ends"] for line in lines):
-        raise CharError(f"netlist {path} has no .ends line")
-    return [word for word in mine[0][2:] if "=" not in word]
+    return spice.read_ports(netlist, name, CharError)
 
 
 def number(value):

@@ -14,6 +14,8 @@ import shutil
 import subprocess
 import sys
 
+from agate import spice
+
 # ==================================================================
 # Conditions
 # ==================================================================
@@ -27,7 +29,6 @@ HIGH_LIMIT   = 0.9      # fraction of VDD, lowest passing high level
 OUTPUT       = "Y"
 GROUNDS      = ("VGND", "VNB")
 SUPPLIES     = ("VPB", "VPWR")
-MODELS       = "sky130A/libs.tech/combined/sky130.lib.spice"
 EXTRACTED    = "build/extracted"
 WORK         = "build/levels"
 
@@ -130,30 +131,7 @@ def judge(cell, process, values):
 # ==================================================================
 
 def read_ports(netlist, name):
-    path = pathlib.Path(netlist)
-    if not path.is_file():
-        raise LevelsError(f"netlist {path} is missing")
-    text = path.read_text(errors="replace")
-
-    # Join continuation lines
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    headers = [line.split() for line in lines
-               if line.lstrip().lower().startswith(".subckt")]
-    mine = [words for words in headers
-            if len(words) > 1 and words[1] == name]
-    if len(mine) != 1:
-        raise LevelsError(f"netlist {path} holds {len(mine)} subcircuits "
-                          f"named {name}, not one")
-    if not any(line.lower().split()[:1] == [".ends"] for line in lines):
-        raise LevelsError(f"netlist {path} has no .ends line")
-
-    return [word for word in mine[0][2:] if "=" not in word]
+    return spice.read_ports(netlist, name, LevelsError)
 
 
 def check_ports(ports, cell, name, netlist):
@@ -167,13 +145,7 @@ def check_ports(ports, cell, name, netlist):
 # ==================================================================
 
 def models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LevelsError("PDK_ROOT is not set")
-    library = pathlib.Path(root) / MODELS
-    if not library.is_file():
-        raise LevelsError(f"model library {library} is missing")
-    return library
+    return spice.models(LevelsError)
 
 
 def write_deck(path, name, cell, ports, netlist, process, library):

@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from agate import levels
+from agate import levels, spice
 from agate.levels import LevelsError, Point
 
 CASES = pathlib.Path(__file__).parent / "cases" / "levels"
@@ -200,8 +200,8 @@ def test_ngspice_error_fails(output):
 @pytest.fixture
 def replay(tmp_path, monkeypatch):
     kit = tmp_path / "kit"
-    (kit / levels.MODELS).parent.mkdir(parents=True)
-    (kit / levels.MODELS).write_text("")
+    (kit / spice.MODELS).parent.mkdir(parents=True)
+    (kit / spice.MODELS).write_text("")
     monkeypatch.setenv("PDK_ROOT", str(kit))
 
     def install(code):
@@ -288,7 +288,7 @@ def test_nand3_low_level_against_plain_op(nand3_run, tmp_path):
 
     deck = tmp_path / "cross_check.sp"
     deck.write_text(CROSS_CHECK.format(
-        library=pathlib.Path(os.environ["PDK_ROOT"]) / levels.MODELS,
+        library=pathlib.Path(os.environ["PDK_ROOT"]) / spice.MODELS,
         netlist=NAND3.resolve()))
     plain = subprocess.run(["ngspice", "-b", "-n", deck.name], cwd=tmp_path,
                            capture_output=True, text=True)

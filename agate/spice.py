@@ -1,0 +1,45 @@
+# ------------------------------------------------------------------
+# spice.py    model library and subcircuit ports for the decks
+# ------------------------------------------------------------------
+
+import os
+import pathlib
+
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def models(error):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise error("PDK_ROOT is not set")
+    library = pathlib.Path(root) / MODELS
+    if not library.is_file():
+        raise error(f"model library {library} is missing")
+    return library
+
+
+def read_ports(netlist, name, error):
+    path = pathlib.Path(netlist)
+    if not path.is_file():
+        raise error(f"netlist {path} is missing")
+    text = path.read_text(errors="replace")
+
+    # Join continuation lines
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    headers = [line.split() for line in lines
+               if line.lstrip().lower().startswith(".subckt")]
+    mine = [words for words in headers
+            if len(words) > 1 and words[1] == name]
+    if len(mine) != 1:
+        raise error(f"netlist {path} holds {len(mine)} subcircuits "
+                    f"named {name}, not one")
+    if not any(line.lower().split()[:1] == [".ends"] for line in lines):
+        raise error(f"netlist {path} has no .ends line")
+
+    return [word for word in mine[0][2:] if "=" not in word]
