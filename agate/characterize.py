@@ -35,7 +35,7 @@ SLEW_LOW     = 20
 SLEW_HIGH    = 80
 SETTLED      = 0.01     # fraction of VDD from the final rail at the window's end
 RETRIES      = 3        # sessions after the first, each with four times the window
-STEPS        = 1000     # least number of time steps in a window
+STEPS        = 1000     # time steps in the first window, kept on every retry
 
 
 class CharError(Exception):
@@ -249,6 +249,19 @@ def arcs(cell):
     return found
 
 
+def holds(cell):
+    # Every input edge under every side state that keeps the output still
+    found = []
+    for pin in cell.inputs:
+        others = [other for other in cell.inputs if other != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = tuple(zip(others, levels))
+            if cell.output({**dict(side), pin: 0}) == cell.output({**dict(side), pin: 1}):
+                for rising in (True, False):
+                    found.append(Arc(pin, side, rising))
+    return found
+
+
 def output_rises(cell, arc):
     return cell.output({**dict(arc.side), arc.pin: int(arc.rising)})
 
@@ -286,6 +299,13 @@ class Point:
     slew_ns:   float
     load_ff:   float
     window_ns: float
+    step_ns:   float = 0.0
+
+    def __post_init__(self):
+        # The step comes from the first window only, so a retry with a
+        # longer window simulates the edge exactly as before
+        if not self.step_ns:
+            object.__setattr__(self, "step_ns", self.window_ns / STEPS)
 
     @property
     def ramp_ns(self):
@@ -323,7 +343,32 @@ def number(value):
     return f"{value:.6e}"
 
 
-def write_deck(path, cell, corner, ports, netlist, points, leakage, options=""):
+def drive_lines(cell, arc, vdd):
+    lines = []
+    side = dict(arc.side)
+    for pin in cell.inputs:
+        if pin == arc.pin:
+            start, end = (0, vdd) if arc.rising else (vdd, 0)
+        else:
+            start = end = vdd * side[pin]
+        lines.append(f"alterparam {pin.lower()}0={number(start)}")
+        lines.append(f"alterparam {pin.lower()}1={number(end)}")
+    return lines
+
+
+def point_lines(point):
+    window = point.window_ns * 1e-9
+    return [f"alterparam load={number(point.load_ff * 1e-15)}",
+            f"alterparam ramp={number(point.ramp_ns * 1e-9)}",
+            f"alterparam edge={number(point.edge_ns * 1e-9)}",
+            "reset",
+            f"tran {number(point.step_ns * 0.5e-9)} {number(window)} 0 "
+            f"{number(point.step_ns * 1e-9)}",
+            f"meas tran q_in integ i(v{point.arc.pin.lower()}) from=0 to={number(window)}",
+            "let charge = -q_in"]
+
+
+def write_deck(path, cell, corner, ports, netlist, points, leakage, options="", quiet=()):
     vdd = corner.vdd
     half, low, high = (vdd * pct / 100 for pct in (DELAY_PCT, SLEW_LOW, SLEW_HIGH))
     y = OUTPUT.lower()
@@ -357,42 +402,30 @@ def write_deck(path, cell, corner, ports, netlist, points, leakage, options=""):
             lines.append(f"alterparam {pin.lower()}1={level}")
         lines += ["reset", "op",
                   f"let supply = -({supply})",
-                  f"echo AGATE_LEAK {state_name(cell, state)} $&supply",
+                  f"let level = v({y})",
+                  f"echo AGATE_LEAK {state_name(cell, state)} $&supply $&level",
                   "destroy all"]
+
+    for point in quiet:
+        lines += drive_lines(cell, point.arc, vdd) + point_lines(point)
+        lines += [f"echo AGATE_HOLD {point.index} $&charge", "destroy all"]
 
     for point in points:
         arc = point.arc
         window = point.window_ns * 1e-9
-        side = dict(arc.side)
-        for pin in cell.inputs:
-            if pin == arc.pin:
-                start, end = (0, vdd) if arc.rising else (vdd, 0)
-            else:
-                start = end = vdd * side[pin]
-            lines.append(f"alterparam {pin.lower()}0={number(start)}")
-            lines.append(f"alterparam {pin.lower()}1={number(end)}")
-
-        rises = output_rises(cell, arc)
         into = "rise" if arc.rising else "fall"
-        out = "rise" if rises else "fall"
+        out = "rise" if output_rises(cell, arc) else "fall"
         pin = arc.pin.lower()
-        lines += [f"alterparam load={number(point.load_ff * 1e-15)}",
-                  f"alterparam ramp={number(point.ramp_ns * 1e-9)}",
-                  f"alterparam edge={number(point.edge_ns * 1e-9)}",
-                  "reset",
-                  f"tran {number(window / (2 * STEPS))} {number(window)} 0 "
-                  f"{number(window / STEPS)}",
-                  f"meas tran t_in when v({pin})={number(half)} {into}=1",
+        lines += drive_lines(cell, arc, vdd) + point_lines(point)
+        lines += [f"meas tran t_in when v({pin})={number(half)} {into}=1",
                   f"meas tran t_out when v({y})={number(half)} {out}=1",
                   f"meas tran t_low when v({y})={number(low)} {out}=1",
                   f"meas tran t_high when v({y})={number(high)} {out}=1",
-                  f"meas tran q_in integ i(v{pin}) from=0 to={number(window)}",
                   f"meas tran q_pwr integ i(vvpwr) from=0 to={number(window)}",
                   f"meas tran q_pb integ i(vvpb) from=0 to={number(window)}",
                   f"let y_end = v({y})[length(v({y})) - 1]",
                   "let delay = t_out - t_in",
                   "let slew = abs(t_high - t_low)",
-                  "let charge = -q_in",
                   "let drawn = -(q_pwr + q_pb)",
                   f"echo AGATE_ARC {point.index} $&delay $&slew $&charge $&drawn $&y_end",
                   "destroy all"]
@@ -408,6 +441,7 @@ def write_deck(path, cell, corner, ports, netlist, points, leakage, options=""):
 TROUBLE  = re.compile(r"^\s*(fatal)\b|\baborted\b|\binterrupted\b", re.IGNORECASE)
 ARC_LINE = re.compile(r"^AGATE_ARC\s")
 LEAK     = re.compile(r"^AGATE_LEAK\s")
+HOLD     = re.compile(r"^AGATE_HOLD\s")
 ARC_KEYS = ("delay", "slew", "charge", "drawn", "y_end")
 
 
@@ -423,7 +457,7 @@ def finite(word, source, what):
 
 def parse_output(text, source="ngspice output"):
     # Unreadable lines raise. A point with no line is left for the caller.
-    arcs_seen, leaks = {}, {}
+    arcs_seen, leaks, quiet = {}, {}, {}
     for line in text.splitlines():
         if TROUBLE.search(line):
             raise CharError(f"{source}: {line.strip()}")
@@ -441,19 +475,27 @@ def parse_output(text, source="ngspice output"):
                 arcs_seen[index] = {key: finite(word, source, f"point {index} {key}")
                                     for key, word in zip(ARC_KEYS, words[2:])}
         elif LEAK.match(line):
-            if len(words) != 3:
+            if len(words) != 4:
                 raise CharError(f"{source}: unreadable line '{line.strip()}'")
             if words[1] in leaks:
                 raise CharError(f"{source}: state {words[1]} printed twice")
-            leaks[words[1]] = finite(words[2], source, f"leakage of state {words[1]}")
-    return arcs_seen, leaks
+            leaks[words[1]] = (finite(words[2], source, f"leakage of state {words[1]}"),
+                               finite(words[3], source, f"output of state {words[1]}"))
+        elif HOLD.match(line):
+            if len(words) != 3:
+                raise CharError(f"{source}: unreadable line '{line.strip()}'")
+            index = int(finite(words[1], source, "hold index"))
+            if index in quiet:
+                raise CharError(f"{source}: hold {index} printed twice")
+            quiet[index] = finite(words[2], source, f"charge of hold {index}")
+    return arcs_seen, leaks, quiet
 
 
 # ==================================================================
 # Figures
 # ==================================================================
 
-def figures(cell, corner, point, raw, leakage):
+def figures(cell, corner, point, raw, leakage, levels):
     # Energy drawn from the supplies, less leakage and, on a rising
     # output, the load's C V^2. The leakage comes from the operating
     # points, because the supply current at one time step rings under
@@ -462,8 +504,15 @@ def figures(cell, corner, point, raw, leakage):
     rises = output_rises(cell, point.arc)
     window = point.window_ns * 1e-9
     edge = point.edge_ns * 1e-9
-    final = vdd if rises else 0.0
+    before = {**dict(point.arc.side), point.arc.pin: int(not point.arc.rising)}
+    after = {**dict(point.arc.side), point.arc.pin: int(point.arc.rising)}
 
+    # Settled means near the after state's own static level, which can
+    # sit tens of mV off the rail at a hot skew corner
+    final = levels[state_key(cell, after)]
+    if abs(final - (vdd if rises else 0.0)) > vdd / 2:
+        raise CharError(f"{cell.name} at {corner.name}: the static output of state "
+                        f"{state_key(cell, after)} is {final:g} V, on the wrong side")
     if abs(raw["y_end"] - final) > SETTLED * vdd:
         return None
     # A delay may be negative, where a slow ramp meets a skewed trip
@@ -475,8 +524,6 @@ def figures(cell, corner, point, raw, leakage):
         raise CharError(f"{cell.name} at {corner.name}: point {point.index} input "
                         f"charge {raw['charge']:g} C has the wrong sign")
 
-    before = {**dict(point.arc.side), point.arc.pin: int(not point.arc.rising)}
-    after = {**dict(point.arc.side), point.arc.pin: int(point.arc.rising)}
     static = (leakage[state_key(cell, before)] * edge
               + leakage[state_key(cell, after)] * (window - edge))
     energy = vdd * (raw["drawn"] - static)
@@ -500,6 +547,12 @@ def ngspice(folder, deck, log):
                               cwd=folder, stdin=subprocess.DEVNULL,
                               stdout=output, stderr=subprocess.STDOUT)
     return done.returncode
+
+
+def plan_holds(cell, corner):
+    slew, load = corner.slews_ns[0], cell.loads_ff[0]
+    return [Point(index, arc, slew, load, first_window(corner, slew, load))
+            for index, arc in enumerate(holds(cell))]
 
 
 def plan(cell, corner):
@@ -528,33 +581,52 @@ def characterise(cell, corner, netlist, folder, options=""):
     started = time.monotonic()
     todo = plan(cell, corner)
     leak_states = states(cell)
-    results, currents = {}, {}
+    quiet = plan_holds(cell, corner)
+    results, currents, levels, held = {}, {}, {}, []
 
     for session in range(RETRIES + 1):
         deck, log = f"session_{session}.sp", f"session_{session}.log"
-        write_deck(folder / deck, cell, corner, ports, netlist, todo, leak_states, options)
+        write_deck(folder / deck, cell, corner, ports, netlist, todo, leak_states, options,
+                   quiet)
         code = ngspice(folder, deck, log)
         text = (folder / log).read_text(errors="replace")
         if code != 0:
             raise CharError(f"{folder / log}: ngspice exited with {code}")
-        seen, leaks = parse_output(text, str(folder / log))
+        seen, leaks, charges = parse_output(text, str(folder / log))
+
+        # The output stays still, so one window always suffices
+        for point in quiet:
+            if point.index not in charges:
+                raise CharError(f"{folder / log}: no charge for {point.arc.pin} "
+                                f"{'rise' if point.arc.rising else 'fall'} side "
+                                f"{point.arc.side_name}")
+            charge = charges[point.index]
+            if (charge > 0) != point.arc.rising:
+                raise CharError(f"{folder / log}: hold {point.index} input charge "
+                                f"{charge:g} C has the wrong sign")
+            held.append({"pin": point.arc.pin,
+                         "side": [list(pair) for pair in point.arc.side],
+                         "rising": point.arc.rising,
+                         "capacitance_ff": abs(charge) / corner.vdd * 1e15})
+        quiet = []
 
         if leak_states:
             missing = [state_name(cell, state) for state in leak_states
                        if state_name(cell, state) not in leaks]
             if missing:
                 raise CharError(f"{folder / log}: no leakage for state {missing[0]}")
-            for name, current in leaks.items():
+            for name, (current, level) in leaks.items():
                 if current <= 0:
                     raise CharError(f"{folder / log}: state {name} draws "
                                     f"{current:g} A from the supplies")
                 currents[name] = current
+                levels[name] = level
             leak_states = []
 
         again = []
         for point in todo:
             raw = seen.get(point.index)
-            result = figures(cell, corner, point, raw, currents) if raw else None
+            result = figures(cell, corner, point, raw, currents, levels) if raw else None
             if result is None:
                 again.append(dataclasses.replace(point, window_ns=4 * point.window_ns))
             else:
@@ -578,6 +650,7 @@ def characterise(cell, corner, netlist, folder, options=""):
                         "load_ff": point.load_ff, "window_ns": point.window_ns,
                         **result}
                        for point, result in (results[index] for index in sorted(results))],
+            "holds": held,
             "leakage_nw": {name: current * corner.vdd * 1e9
                            for name, current in currents.items()}}
 
@@ -608,6 +681,11 @@ def tables(cell, corner, result):
         key = (point["pin"], out, point["slew_ns"], point["load_ff"])
         grouped.setdefault(key, []).append(point)
 
+    expected = {}
+    for arc in arcs(cell):
+        key = (arc.pin, "rise" if output_rises(cell, arc) else "fall")
+        expected[key] = expected.get(key, 0) + 1
+
     made = {}
     for pin in cell.inputs:
         for out in ("rise", "fall"):
@@ -615,10 +693,11 @@ def tables(cell, corner, result):
             for slew in corner.slews_ns:
                 rows = {figure: [] for figure in entries}
                 for load in cell.loads_ff:
-                    group = grouped.get((pin, out, slew, load))
-                    if not group:
-                        raise CharError(f"{cell.name} at {corner.name}: no {pin} to "
-                                        f"{OUTPUT} {out} at {slew:g} ns and {load:g} fF")
+                    group = grouped.get((pin, out, slew, load), [])
+                    if len(group) != expected[(pin, out)]:
+                        raise CharError(f"{cell.name} at {corner.name}: {len(group)} side "
+                                        f"states of {pin} to {OUTPUT} {out} at {slew:g} ns "
+                                        f"and {load:g} fF, not {expected[(pin, out)]}")
                     slowest = max(group, key=lambda point: point["delay_ns"])
                     for figure in rows:
                         rows[figure].append(slowest[figure])
@@ -629,14 +708,21 @@ def tables(cell, corner, result):
 
 
 def capacitance(cell, corner, result):
+    # Mean over every state of the other inputs at the grid's first slew
+    # and load, those that switch the output and those that hold it
     found = {}
+    slew, load = corner.slews_ns[0], cell.loads_ff[0]
     for pin in cell.inputs:
         for rising in (True, False):
             values = [point["capacitance_ff"] for point in result["points"]
-                      if point["pin"] == pin and point["rising"] == rising]
-            if not values:
-                raise CharError(f"{cell.name} at {corner.name}: no capacitance for {pin}")
-            found[(pin, "rise" if rising else "fall")] = worst(values)
+                      if point["pin"] == pin and point["rising"] == rising
+                      and point["slew_ns"] == slew and point["load_ff"] == load]
+            values += [hold["capacitance_ff"] for hold in result.get("holds", [])
+                       if hold["pin"] == pin and hold["rising"] == rising]
+            if len(values) != 2 ** (len(cell.inputs) - 1):
+                raise CharError(f"{cell.name} at {corner.name}: {len(values)} capacitance "
+                                f"figures for {pin}, not one for each state of the others")
+            found[(pin, "rise" if rising else "fall")] = sum(values) / len(values)
     return found
 
 

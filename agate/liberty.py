@@ -60,7 +60,7 @@ def table_lines(kind, template, rows, scale, indent):
 
 
 def template_name(kind, loads):
-    return f"{kind}_{value(loads[-1]).replace('.', 'p')}ff"
+    return f"{kind}_" + "_".join(value(load).replace(".", "p") for load in loads) + "ff"
 
 
 def header(corner, load_ff):
@@ -85,7 +85,9 @@ def header(corner, load_ff):
    small negative entry where input coupling returns charge to VPWR.
 
    Pin capacitance is the charge that the input's source delivers over
-   the whole edge, divided by VDD, the greatest over the pin's arcs.
+   the whole edge, divided by VDD, at the grid's first slew and load. It
+   is the mean over every state of the other inputs, those that switch
+   the output and those that hold it.
    Leakage is VDD times the supply current at each static input state,
    and cell_leakage_power is the mean over the states.
 
@@ -100,6 +102,9 @@ def library(corner, cells, results, lef_dir, load_ff, netlists):
     slews = corner.slews_ns
     logic = [cell for cell in cells if cell.function]
     templates = sorted({tuple(cell.loads_ff) for cell in logic}, key=lambda loads: loads[-1])
+    names = [template_name("delay", loads) for loads in templates]
+    if len(set(names)) != len(names):
+        raise CharError(f"two load grids share a template name: {', '.join(names)}")
 
     lines = [header(corner, load_ff).rstrip("\n"),
              f"library (agate_{corner.name}) {{",

@@ -48,6 +48,8 @@ def read_library(path):
     top = liberty.parse(path.read_text())
     templates = {}
     for group in top.find("lu_table_template"):
+        if group.args[0] in templates:
+            raise CharError(f"{path}: template {group.args[0]} is defined twice")
         indexes = [liberty.numbers(group.attributes[key][0]) for key in ("index_1", "index_2")]
         templates[group.args[0]] = indexes
     return top, templates

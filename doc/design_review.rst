@@ -17,6 +17,9 @@ NOR3 with its met1 strap and the NAND3 at L = 0.18 um against the
 requirements and the plan, with ngspice runs on the extracted cells and
 ``signoff`` runs of DRC and abutment, and gave four cases (R1 to R4).
 The NAND3 case of R3 came from an OpenROAD pin-access run instead.
+The characteriser was reviewed the same way once it first passed the
+sign-off, with ngspice runs, OpenSTA and patched copies of the code, and
+gave seven cases (C1 to C7).
 
 1. Findings
 ===========
@@ -242,3 +245,75 @@ not built yet, the work that will bring it is named.
        and 9.3 still describe folded NOR3 stacks and met1 only for rails,
        and this table and the README carry the change.
      - This table.
+   * - C1
+     - At fs and -40 C, agate_inv_1 with a falling input of 81 us slew
+       into 1 fF has a delay of -9.4 us, because the output trips long
+       before the input's midpoint. The characteriser refused every
+       delay that was not positive, so the skew corners could not be
+       built.
+     - medium
+     - Negative delays are kept, as Liberty allows. A transition that
+       is not positive is still an error.
+     - ``make liberty CORNER="sf_n40C_0v50 fs_n40C_0v50"`` and a test
+       of both cases in ``tests/test_characterize.py``.
+   * - C2
+     - Two load grids that end at the same load gave two templates of
+       one name, and the later one silently replaced the other, so a
+       cell's 6 fF entry was read at 12 fF by OpenSTA and the Verilog
+       writer.
+     - medium, once a second grid ends at 48 fF
+     - Template names hold the whole load grid, the writer refuses two
+       grids of one name and the reader refuses a template defined
+       twice.
+     - ``tests/test_characterize.py``.
+   * - C3
+     - With abstol at 1e-18 in every simulation, 22 of 50 agate_inv_1
+       transients at 1.8 V stopped with "timestep too small".
+     - medium, because the energy study reaches 1.8 V
+     - Only gmin is set (1e-18). The default abstol moved the NOR3's
+       leakage at ss by 0.4% against abstol at 1e-18.
+     - The ``arcs`` leakage items of ``signoff run``, which compare
+       each state at the configured gmin.
+   * - C4
+     - The time step was a thousandth of the window, so a retry with a
+       four times longer window moved entries, for example agate_inv_1's
+       fall energy at 10 ns and 48 fF by 45%, and the tables depended on
+       the retry history.
+     - medium
+     - The step is taken from the first window and kept on every retry.
+       Entries near zero (small negative fall energies) still move by a
+       few percent with any change of numerics, which the 1% of the
+       rebuilt check may catch on another machine with another ngspice
+       build.
+     - The ``rebuilt`` check of ``signoff run`` on every landing.
+   * - C5
+     - At fs and 125 C the static low of agate_inv_1 is 24.8 mV and of
+       the NAND3 30.3 mV, more than the 5 mV from the rail that an edge
+       had to reach to count as settled, so every falling edge failed.
+     - low, because no hot corner is characterised yet
+     - An edge is settled within 1% of VDD of the after state's own
+       operating point, which the leakage run already solves.
+     - ``test_settling_just_past_its_bound``.
+   * - C6
+     - A table entry was taken from whatever side states were present,
+       so a result missing the slowest side state gave a faster delay
+       without an error.
+     - low
+     - Each entry must hold every side state that passes the edge.
+     - ``test_missing_table_point_fails``.
+   * - C7
+     - The tests read the committed Liberty and Verilog files, so
+       patched copies of the code with the leakage states swapped, the
+       pin capacitance halved or the max_capacitance limit at the first
+       slew passed them.
+     - medium
+     - The tests write both views from the characteriser's results with
+       the current code, and test the energy, capacitance and limit
+       code with unequal values in both orders. Copies of the four
+       patches above (the fourth swaps the Verilog rise and fall) and
+       five more (half the load's C V^2, the capacitance unit doubled,
+       settling against the rail, the limit from the first slew row
+       alone, the limit from rising outputs alone) each fail at least
+       one test. The two limit patches passed until a test of the
+       output pin's limit was added.
+     - ``tests/test_characterize.py``.

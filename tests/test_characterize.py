@@ -2,6 +2,7 @@
 # test_characterize.py    tests of the characteriser and its views
 # ------------------------------------------------------------------
 
+import json
 import os
 import pathlib
 import re
@@ -26,6 +27,9 @@ def corners():
 @pytest.fixture(scope="module")
 def cells():
     return characterize.read_cells(ROOT / characterize.CELLS)[0]
+
+
+LEVELS = {"0": 0.5, "1": 0.0}    # agate_inv_1's output at A low and A high
 
 
 def aoi21():
@@ -63,6 +67,30 @@ def test_nand3_arcs(cells):
         assert all(level == 1 for _, level in arc.side)
         assert characterize.output_rises(cells["agate_nand3_1"], arc) != arc.rising
     assert characterize.unateness(cells["agate_nor3_1"], "B") == "negative_unate"
+
+
+def test_nand3_holds():
+    # Each input has three side states that keep the output high
+    found = characterize.holds(characterize.Cell("x", "!(A&B&C)", (1.0,), "x"))
+    assert len(found) == 3 * 3 * 2
+    assert not any(all(level == 1 for _, level in arc.side) for arc in found)
+
+
+def test_capacitance_is_the_mean_over_side_states():
+    cell = characterize.Cell("x", "!(A&B)", (1.0, 2.0), "x")
+    corner = characterize.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0, False)
+    result = fake_result(cell, {})
+    for point in result["points"]:
+        point["capacitance_ff"] = 3.0 if point["slew_ns"] == 10.0 and point["load_ff"] == 1.0 \
+            else 100.0
+    result["holds"] = [{"pin": pin, "side": [[other, 0]], "rising": rising,
+                        "capacitance_ff": 1.0}
+                       for pin, other in (("A", "B"), ("B", "A")) for rising in (True, False)]
+    found = characterize.capacitance(cell, corner, result)
+    assert found[("A", "rise")] == pytest.approx(2.0)
+    result["holds"].pop()
+    with pytest.raises(CharError, match="capacitance figures"):
+        characterize.capacitance(cell, corner, result)
 
 
 def test_side_states_of_aoi21():
@@ -144,6 +172,20 @@ def test_max_capacitance_just_past_each_bound(limit, load):
         pytest.approx(load)
 
 
+def test_output_pin_limit_reads_every_slew_row_and_edge():
+    # Only the fall's last slew row reaches the limit of 20 ns, between
+    # 1 fF (3 ns) and 2 fF (25 ns): 1 + 17 / 22 fF
+    cell = characterize.Cell("x", "!A", (1.0, 2.0), "x")
+    corner = characterize.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0, False)
+    quiet = [[1.0, 2.0], [1.0, 2.0]]
+    made = {("A", "rise"): {"delay_ns": quiet, "transition_ns": quiet, "energy_fj": quiet},
+            ("A", "fall"): {"delay_ns": quiet, "transition_ns": [[1.0, 2.0], [3.0, 25.0]],
+                            "energy_fj": quiet}}
+    text = "\n".join(liberty.output_lines(cell, corner, made))
+    limit = float(re.search(r"max_capacitance : (\S+);", text).group(1))
+    assert limit == pytest.approx((1 + 17 / 22) * 1e-3)
+
+
 def test_max_capacitance_takes_the_slowest_row_in_both_orders():
     swapped = [TRANSITIONS[1], TRANSITIONS[0]]
     for rows in (TRANSITIONS, swapped):
@@ -220,8 +262,10 @@ def test_netlist_of_another_cell_fails():
 
 
 def test_output_is_read():
-    seen, leaks = characterize.parse_output((CASES / "output.txt").read_text())
-    assert leaks == {"0": pytest.approx(2.3e-13), "1": pytest.approx(8.1e-12)}
+    seen, leaks, holds = characterize.parse_output((CASES / "output.txt").read_text())
+    assert holds == {0: pytest.approx(-1.2e-16)}
+    assert leaks == {"0": (pytest.approx(2.3e-13), pytest.approx(0.4999)),
+                     "1": (pytest.approx(8.1e-12), pytest.approx(1.2e-6))}
     assert seen[0]["delay"] == pytest.approx(4.7e-8)
     assert seen[1] is None          # a failed measure, to run again
 
@@ -229,11 +273,14 @@ def test_output_is_read():
 @pytest.mark.parametrize("change", [
     ("AGATE_ARC 0 4.7E-08", "AGATE_ARC 0 4.7E-0x"),
     ("AGATE_ARC 0 4.7E-08", "AGATE_ARC 0 nan"),
-    ("AGATE_LEAK 1 8.1E-12", "AGATE_LEAK 1 8.1E-12 3"),
-    ("AGATE_LEAK 1 8.1E-12", "AGATE_LEAK 0 8.1E-12"),
+    ("AGATE_LEAK 1 8.1E-12 1.2E-06", "AGATE_LEAK 1 8.1E-12 1.2E-06 3"),
+    ("AGATE_LEAK 1 8.1E-12 1.2E-06", "AGATE_LEAK 1 8.1E-12"),
+    ("AGATE_LEAK 1 8.1E-12 1.2E-06", "AGATE_LEAK 0 8.1E-12 1.2E-06"),
     ("AGATE_ARC 1 ", "AGATE_ARC 0 "),
     ("AGATE_ARC 0 4.7E-08", "AGATE_ARC 0 1 2 3 4 5 6 4.7E-08"),
     ("Note:", "doAnalyses: TRAN:  Timestep too small; aborted"),
+    ("AGATE_HOLD 0 -1.2E-16", "AGATE_HOLD 0"),
+    ("AGATE_HOLD 0 -1.2E-16", "AGATE_HOLD 0 -1.2E-16\nAGATE_HOLD 0 -1.2E-16"),
 ])
 def test_garbled_output_fails(change):
     text = (CASES / "output.txt").read_text()
@@ -251,8 +298,13 @@ def replay(cell, corner, settle=True, skip_leak=False, code=0):
     # unless told otherwise
     def fake(folder, deck, log):
         text = (folder / deck).read_text()
-        lines = [] if skip_leak else [f"AGATE_LEAK {state} 1e-12"
-                                      for state in re.findall(r"echo AGATE_LEAK (\d+)", text)]
+        lines = []
+        for state in [] if skip_leak else re.findall(r"echo AGATE_LEAK (\d+)", text):
+            high = cell.output(dict(zip(cell.inputs, (int(bit) for bit in state))))
+            lines.append(f"AGATE_LEAK {state} 1e-12 {corner.vdd if high else 0.0}")
+        for index in re.findall(r"echo AGATE_HOLD (\d+)", text):
+            arc = characterize.plan_holds(cell, corner)[int(index)].arc
+            lines.append(f"AGATE_HOLD {index} {1e-16 if arc.rising else -1e-16}")
         points = {point.index: point for point in characterize.plan(cell, corner)}
         for index in re.findall(r"echo AGATE_ARC (\d+)", text):
             point = points[int(index)]
@@ -272,6 +324,15 @@ def test_session_writes_every_point(tmp_path, monkeypatch, cells, corners):
     assert len(result["points"]) == 2 * 25
     assert result["sessions"] == 1
     assert set(result["leakage_nw"]) == {"0", "1"}
+
+
+def test_nand3_session_reads_every_hold(tmp_path, monkeypatch, cells, corners):
+    cell, corner = cells["agate_nand3_1"], corners["tt_025C_0v50"]
+    monkeypatch.setattr(characterize, "ngspice", replay(cell, corner))
+    result = characterize.characterise(cell, corner, EXTRACTED / "agate_nand3_1.spice", tmp_path)
+    assert len(result["holds"]) == 18
+    assert characterize.capacitance(cell, corner, result)[("A", "rise")] == \
+        pytest.approx(1e-16 / 0.5 * 1e15)
 
 
 def test_unsettled_points_fail_after_the_retries(tmp_path, monkeypatch, cells, corners):
@@ -307,16 +368,45 @@ def test_wrong_sign_of_input_charge_fails(cells, corners):
     point = Point(0, Arc("A", (), True), 10.0, 1.0, 100.0)
     raw = {"delay": 2e-8, "slew": 3e-8, "charge": -1e-16, "drawn": 1e-16, "y_end": 0.0}
     with pytest.raises(CharError, match="wrong sign"):
-        characterize.figures(cell, corner, point, raw, {"0": 1e-12, "1": 1e-12})
+        characterize.figures(cell, corner, point, raw, {"0": 1e-12, "1": 1e-12}, LEVELS)
 
 
-@pytest.mark.parametrize("y_end, settled", [(0.0049, True), (0.0051, False)])
-def test_settling_just_past_its_bound(cells, corners, y_end, settled):
+@pytest.mark.parametrize("low, y_end, settled", [(0.0, 0.0049, True), (0.0, 0.0051, False),
+                                                 (0.03, 0.0349, True), (0.03, 0.0351, False),
+                                                 (0.03, 0.0251, True), (0.03, 0.0249, False)])
+def test_settling_just_past_its_bound(cells, corners, low, y_end, settled):
+    # 1% of VDD from the after state's static level, wherever that sits
     cell, corner = cells["agate_inv_1"], corners["tt_025C_0v50"]
     point = Point(0, Arc("A", (), True), 10.0, 1.0, 100.0)
     raw = {"delay": 2e-8, "slew": 3e-8, "charge": 1e-16, "drawn": 1e-16, "y_end": y_end}
-    result = characterize.figures(cell, corner, point, raw, {"0": 1e-12, "1": 1e-12})
+    result = characterize.figures(cell, corner, point, raw, {"0": 1e-12, "1": 1e-12},
+                                  {"0": 0.5, "1": low})
     assert (result is not None) == settled
+
+
+def test_static_level_on_the_wrong_side_fails(cells, corners):
+    cell, corner = cells["agate_inv_1"], corners["tt_025C_0v50"]
+    point = Point(0, Arc("A", (), True), 10.0, 1.0, 100.0)
+    raw = {"delay": 2e-8, "slew": 3e-8, "charge": 1e-16, "drawn": 1e-16, "y_end": 0.3}
+    with pytest.raises(CharError, match="wrong side"):
+        characterize.figures(cell, corner, point, raw, {"0": 1e-12, "1": 1e-12},
+                             {"0": 0.5, "1": 0.3})
+
+
+@pytest.mark.parametrize("before, after", [(1e-9, 3e-9), (3e-9, 1e-9)])
+def test_energy_subtracts_each_state_leakage_in_both_orders(cells, corners, before, after):
+    # Input rises at 1 ns (a tenth of the 10 ns ramp) in a 100 ns window:
+    # 1 ns of the state before and 99 ns of the state after. The output
+    # falls, so no load is subtracted. 2 fC drawn at 0.5 V is 1 fJ.
+    cell, corner = cells["agate_inv_1"], corners["tt_025C_0v50"]
+    point = Point(0, Arc("A", (), True), 6.0, 1.0, 100.0)
+    raw = {"delay": 2e-8, "slew": 3e-8, "charge": 1e-16, "drawn": 2e-15, "y_end": 0.0}
+    result = characterize.figures(cell, corner, point, raw, {"0": before, "1": after}, LEVELS)
+    expected = 0.5 * (2e-15 - (before * 1e-9 + after * 99e-9)) * 1e15
+    assert result["energy_fj"] == pytest.approx(expected)
+    assert result["capacitance_ff"] == pytest.approx(0.2)
+    assert result["delay_ns"] == pytest.approx(20.0)
+    assert result["transition_ns"] == pytest.approx(30.0)
 
 
 @pytest.mark.parametrize("delay, slew, passes", [(-2e-8, 3e-8, True), (2e-8, 0.0, False)])
@@ -325,11 +415,11 @@ def test_negative_delay_passes_and_empty_transition_fails(cells, corners, delay,
     point = Point(0, Arc("A", (), True), 10.0, 1.0, 100.0)
     raw = {"delay": delay, "slew": slew, "charge": 1e-16, "drawn": 1e-16, "y_end": 0.0}
     if passes:
-        result = characterize.figures(cell, corner, point, raw, {"0": 1e-12, "1": 1e-12})
+        result = characterize.figures(cell, corner, point, raw, {"0": 1e-12, "1": 1e-12}, LEVELS)
         assert result["delay_ns"] == pytest.approx(-20.0)
     else:
         with pytest.raises(CharError, match="transition"):
-            characterize.figures(cell, corner, point, raw, {"0": 1e-12, "1": 1e-12})
+            characterize.figures(cell, corner, point, raw, {"0": 1e-12, "1": 1e-12}, LEVELS)
 
 
 def test_energy_subtracts_the_load_on_a_rising_output_only(cells, corners):
@@ -340,19 +430,58 @@ def test_energy_subtracts_the_load_on_a_rising_output_only(cells, corners):
     falling_input = Point(0, Arc("A", (), False), 10.0, 1.0, 100.0)
     rising_input = Point(1, Arc("A", (), True), 10.0, 1.0, 100.0)
     up = characterize.figures(cell, corner, falling_input, {**raw, "charge": -1e-16,
-                                                            "y_end": 0.5}, leak)
+                                                            "y_end": 0.5}, leak, LEVELS)
     down = characterize.figures(cell, corner, rising_input, {**raw, "charge": 1e-16,
-                                                             "y_end": 0.0}, leak)
+                                                             "y_end": 0.0}, leak, LEVELS)
     assert up["energy_fj"] == pytest.approx(0.25)
     assert down["energy_fj"] == pytest.approx(0.5)
+
+
+# ==================================================================
+# Views written by the current code
+# ==================================================================
+
+@pytest.fixture(scope="module")
+def fresh(tmp_path_factory):
+    # Liberty and Verilog written here from the characteriser's results
+    # in build/char, so that the tests judge the code and not the
+    # committed files, which signoff's rebuilt check holds to the build
+    folder = tmp_path_factory.mktemp("views")
+    corners = characterize.read_corners(ROOT / characterize.CORNERS)
+    cells, load = characterize.read_cells(ROOT / characterize.CELLS)
+    for name in ("tt_025C_0v50", "ss_n40C_0v50"):
+        results = {}
+        for cell in cells.values():
+            if cell.function:
+                path = ROOT / "build" / "char" / name / cell.name / "result.json"
+                results[cell.name] = json.loads(path.read_text())
+        text = liberty.library(corners[name], list(cells.values()), results,
+                               ROOT / "build" / "lef", load, EXTRACTED)
+        (folder / f"agate_{name}.lib").write_text(text)
+    assert verilog.main(["--lib", str(folder), "--out", str(folder / "verilog")]) == 0
+    return folder
+
+
+def test_two_grids_with_one_last_load_get_two_templates():
+    assert liberty.template_name("delay", (1.0, 3.0, 6.0, 16.0, 48.0)) != \
+        liberty.template_name("delay", (2.0, 6.0, 12.0, 24.0, 48.0))
+
+
+def test_template_defined_twice_fails(tmp_path, fresh):
+    text = (fresh / "agate_tt_025C_0v50.lib").read_text()
+    start = text.index("    lu_table_template")
+    block = text[start:text.index("    }", start) + 6]
+    (tmp_path / "agate_tt_025C_0v50.lib").write_text(text.replace(block, block + block, 1))
+    with pytest.raises(CharError, match="defined twice"):
+        verilog.read_library(tmp_path / "agate_tt_025C_0v50.lib")
 
 
 # ==================================================================
 # Liberty reader
 # ==================================================================
 
-def test_committed_liberty_is_read():
-    top = liberty.parse((ROOT / "lib" / "agate_tt_025C_0v50.lib").read_text())
+def test_written_liberty_is_read(fresh):
+    top = liberty.parse((fresh / "agate_tt_025C_0v50.lib").read_text())
     assert {group.args[0] for group in top.find("cell")} >= {"agate_inv_1", "agate_tap_1"}
 
 
@@ -382,7 +511,7 @@ SPECIFY = re.compile(r"\((\w+) => Y\) = \(([\d.:]+), ([\d.:]+)\);")
 
 def table_entry(path, cell, pin, kind, slew_ns, load_pf):
     # A second reading of the file: the row and column are found here
-    text = (ROOT / "lib" / path).read_text()
+    text = path.read_text()
     body = text[text.index(f"cell ({cell})"):]
     body = body[:body.index("\n    cell (") if "\n    cell (" in body else None]
     timing = re.search(r'related_pin : "%s";(.*?)\n            }' % pin, body, re.DOTALL).group(1)
@@ -398,8 +527,8 @@ def table_entry(path, cell, pin, kind, slew_ns, load_pf):
 
 @pytest.mark.parametrize("cell", ["agate_inv_1", "agate_inv_4", "agate_nand3_1",
                                   "agate_nor3_1"])
-def test_verilog_delays_are_the_stated_table_entries(cell, corners):
-    text = (ROOT / "verilog" / f"{cell}.v").read_text()
+def test_verilog_delays_are_the_stated_table_entries(cell, corners, fresh):
+    text = (fresh / "verilog" / f"{cell}.v").read_text()
     tt, ss = corners["tt_025C_0v50"], corners["ss_n40C_0v50"]
     load_pf = characterize.read_cells(ROOT / characterize.CELLS)[1] * 1e-3
     paths = SPECIFY.findall(text)
@@ -407,25 +536,27 @@ def test_verilog_delays_are_the_stated_table_entries(cell, corners):
     for pin, rise, fall in paths:
         for edge, triple in (("rise", rise), ("fall", fall)):
             low, typical, high = (float(word) for word in triple.split(":"))
-            expected_tt = table_entry("agate_tt_025C_0v50.lib", cell, pin, f"cell_{edge}",
+            expected_tt = table_entry(fresh / "agate_tt_025C_0v50.lib", cell, pin,
+                                      f"cell_{edge}",
                                       tt.verilog_slew_ns, load_pf)
-            expected_ss = table_entry("agate_ss_n40C_0v50.lib", cell, pin, f"cell_{edge}",
+            expected_ss = table_entry(fresh / "agate_ss_n40C_0v50.lib", cell, pin,
+                                      f"cell_{edge}",
                                       ss.verilog_slew_ns, load_pf)
             assert typical == pytest.approx(expected_tt, abs=6e-4)
             assert low == typical
             assert high == pytest.approx(expected_ss, abs=6e-4)
 
 
-def test_verilog_rise_and_fall_differ_in_the_stated_order():
+def test_verilog_rise_and_fall_differ_in_the_stated_order(fresh):
     # At ss the NAND3's rise is half as slow again as its fall, so a
     # swapped pair cannot pass the test above
-    text = (ROOT / "verilog" / "agate_nand3_1.v").read_text()
+    text = (fresh / "verilog" / "agate_nand3_1.v").read_text()
     pin, rise, fall = SPECIFY.findall(text)[0]
     assert float(rise.split(":")[2]) > 1.2 * float(fall.split(":")[2])
 
 
-def test_verilog_entry_off_the_grid_fails(corners):
-    top, templates = verilog.read_library(ROOT / "lib" / "agate_tt_025C_0v50.lib")
+def test_verilog_entry_off_the_grid_fails(corners, fresh):
+    top, templates = verilog.read_library(fresh / "agate_tt_025C_0v50.lib")
     group = top.one("cell", "agate_inv_1")
     slews = corners["tt_025C_0v50"].slews_ns
     assert verilog.entry(group, "A", "cell_rise", slews[-1], 0.006, templates) > 0
@@ -464,7 +595,7 @@ def crossings(path, level):
 def slowest_arc(lib, cell):
     # The arc and slew whose transition in the last load column is the
     # greatest, read from the file
-    top, templates = verilog.read_library(ROOT / "lib" / lib)
+    top, templates = verilog.read_library(lib)
     group = top.one("cell", cell)
     output = group.one("pin", "Y")
     best = None
@@ -478,10 +609,11 @@ def slowest_arc(lib, cell):
     return float(output.attributes["max_capacitance"]), best
 
 
-def test_nand3_max_capacitance_against_a_second_simulation(tmp_path, corners):
+def test_nand3_max_capacitance_against_a_second_simulation(tmp_path, corners, fresh):
     # At max_capacitance the slowest edge must end at the grid's last slew
     corner = corners["ss_n40C_0v50"]
-    limit_pf, (_, pin, edge, slew) = slowest_arc("agate_ss_n40C_0v50.lib", "agate_nand3_1")
+    limit_pf, (_, pin, edge, slew) = slowest_arc(fresh / "agate_ss_n40C_0v50.lib",
+                                                 "agate_nand3_1")
     assert limit_pf < 0.048, "the limit must come from the slew, not the grid"
     ramp = slew / 0.6
     rising_input = edge == "fall"
@@ -518,11 +650,11 @@ wrdata y.txt v(y)
     assert transition_ns == pytest.approx(corner.slews_ns[-1], rel=0.05)
 
 
-def test_internal_energy_against_output_net_capacitance(tmp_path):
+def test_internal_energy_against_output_net_capacitance(tmp_path, fresh):
     # Rise plus fall internal energy of agate_inv_1 at its fastest input
     # slew and least load is the output net's own C V^2, with that C
     # taken here from two small-signal runs at the output's two levels
-    top, _ = verilog.read_library(ROOT / "lib" / "agate_tt_025C_0v50.lib")
+    top, _ = verilog.read_library(fresh / "agate_tt_025C_0v50.lib")
     power = top.one("cell", "agate_inv_1").one("pin", "Y").one("internal_power")
     energy_pj = sum(liberty.table(power, f"{edge}_power")[1][0][0] for edge in ("rise", "fall"))
 

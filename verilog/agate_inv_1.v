@@ -24,7 +24,7 @@ module agate_inv_1 (
     // Delays in ns at 90 ns input slew at tt_025C_0v50, 9000 ns at ss_n40C_0v50,
     // and 6 fF load. min and typ are from tt_025C_0v50, max from ss_n40C_0v50.
     specify
-        (A => Y) = (109.792:109.792:11806.500, 108.171:108.171:10798.200);
+        (A => Y) = (109.792:109.792:11808.500, 108.171:108.171:10801.200);
     endspecify
 
 endmodule

@@ -24,7 +24,7 @@ module agate_inv_4 (
     // Delays in ns at 90 ns input slew at tt_025C_0v50, 9000 ns at ss_n40C_0v50,
     // and 6 fF load. min and typ are from tt_025C_0v50, max from ss_n40C_0v50.
     specify
-        (A => Y) = (72.693:72.693:7871.450, 77.489:77.489:7980.500);
+        (A => Y) = (72.693:72.693:7872.990, 77.489:77.489:7981.120);
     endspecify
 
 endmodule

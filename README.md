@@ -208,7 +208,7 @@ percent, so the cells' notes and `tests/test_leaf_benches.py` pass
 `-D ngbehavior=hsa` to ngspice when they run a deck themselves.
 
 Every simulation of the sign-off, and the characteriser, runs with
-`gmin=1e-18 abstol=1e-18` from the `[spice]` table of
+`gmin=1e-18` from the `[spice]` table of
 `signoff/library.toml`. ngspice's default gmin of 1e-12 S puts 0.5 pA
 across every reverse-biased junction at 0.5 V, which is more than a
 whole cell's leakage at 25 C.
