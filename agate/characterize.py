@@ -233,8 +233,9 @@ class Arc:
         return "".join(f"{pin}{level}" for pin, level in self.side) or "-"
 
 
-def arcs(cell):
-    # Every input edge under every side state that passes it to the output
+def edges(cell, passing):
+    # Every input edge under every side state that passes it to the
+    # output, or with passing false, that keeps the output still
     found = []
     for pin in cell.inputs:
         others = [other for other in cell.inputs if other != pin]
@@ -242,24 +243,17 @@ def arcs(cell):
             side = tuple(zip(others, levels))
             low = cell.output({**dict(side), pin: 0})
             high = cell.output({**dict(side), pin: 1})
-            if low == high:
-                continue
-            for rising in (True, False):
-                found.append(Arc(pin, side, rising))
+            if (low != high) == passing:
+                found += [Arc(pin, side, rising) for rising in (True, False)]
     return found
+
+
+def arcs(cell):
+    return edges(cell, True)
 
 
 def holds(cell):
-    # Every input edge under every side state that keeps the output still
-    found = []
-    for pin in cell.inputs:
-        others = [other for other in cell.inputs if other != pin]
-        for levels in itertools.product((0, 1), repeat=len(others)):
-            side = tuple(zip(others, levels))
-            if cell.output({**dict(side), pin: 0}) == cell.output({**dict(side), pin: 1}):
-                for rising in (True, False):
-                    found.append(Arc(pin, side, rising))
-    return found
+    return edges(cell, False)
 
 
 def output_rises(cell, arc):

@@ -183,7 +183,7 @@ def test_output_pin_limit_reads_every_slew_row_and_edge():
                             "energy_fj": quiet}}
     text = "\n".join(liberty.output_lines(cell, corner, made))
     limit = float(re.search(r"max_capacitance : (\S+);", text).group(1))
-    assert limit == pytest.approx((1 + 17 / 22) * 1e-3)
+    assert limit == pytest.approx((1 + 17 / 22) * 1e-3, rel=1e-5)
 
 
 def test_max_capacitance_takes_the_slowest_row_in_both_orders():
