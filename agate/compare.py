@@ -24,7 +24,7 @@ REPORT  = "doc/hd_comparison.rst"
 # One point per cell
 # ==================================================================
 
-def summary(result, vdd):
+def summary(result):
     points = result["points"]
     pins = sorted({point["pin"] for point in points})
     if not pins:
@@ -46,7 +46,7 @@ def summary(result, vdd):
 def run(job):
     cell, corner, netlist, folder, options = job
     try:
-        return summary(characterise(cell, corner, netlist, folder, options), corner.vdd)
+        return summary(characterise(cell, corner, netlist, folder, options))
     except CharError as error:
         if "never settled" not in str(error):
             raise

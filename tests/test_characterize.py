@@ -710,7 +710,7 @@ def compared_points(first, second):
 @pytest.mark.parametrize("first, second", [(10.0, 12.0), (12.0, 10.0)])
 def test_comparison_takes_the_slowest_input_in_both_orders(first, second):
     from agate import compare
-    row = compare.summary(compared_points(first, second), 0.5)
+    row = compare.summary(compared_points(first, second))
     assert row["rise_ns"] == 12.0
     assert row["fall_ns"] == 5.0
     assert row["energy_fj"] == pytest.approx(0.3)
@@ -721,7 +721,7 @@ def test_comparison_takes_the_slowest_input_in_both_orders(first, second):
 def test_comparison_of_no_points_fails():
     from agate import compare
     with pytest.raises(CharError):
-        compare.summary({"cell": "test", "points": [], "leakage_nw": {}}, 0.5)
+        compare.summary({"cell": "test", "points": [], "leakage_nw": {}})
 
 
 def test_comparison_reports_only_an_unfinished_edge(monkeypatch, cells, corners):
