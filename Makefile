@@ -28,8 +28,8 @@ LIBERTY    := $(SIGNED:%=build/lib/agate_%.lib)
 VERILOG    := $(CELLS:%=build/verilog/%.v)
 KIT_CELLS  := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand3_1 \
               sky130_fd_sc_hd__nor3_1
-CHARACTER  := agate/characterize.py agate/liberty.py char/corners.toml char/cells.toml \
-              $(EXTRACTED) $(BUILT_LEF) $(CONFIG)
+CHARACTER  := agate/characterize.py agate/liberty.py agate/spice.py \
+              char/corners.toml char/cells.toml $(EXTRACTED) $(BUILT_LEF) $(CONFIG)
 
 # ==================================================================
 # Views
@@ -75,10 +75,10 @@ build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice $(CONFIG)
 
 # One characteriser run spreads both signed-off corners over its pool
 $(LIBERTY) &: $(CHARACTER)
-	$(PYTHON) -m agate.characterize $(SIGNED) --lef build/lef
+	$(PYTHON) -m agate.characterize $(SIGNED)
 
 build/lib/agate_%.lib: $(CHARACTER)
-	$(PYTHON) -m agate.characterize $* --lef build/lef
+	$(PYTHON) -m agate.characterize $*
 
 $(VERILOG) &: $(LIBERTY) agate/verilog.py char/cells.toml
 	$(PYTHON) -m agate.verilog
@@ -89,12 +89,12 @@ build/extracted/sky130_fd_sc_hd__%.spice: $(CONFIG)
 	signoff extract $(CONFIG) sky130_fd_sc_hd__$* > build/extracted/sky130_fd_sc_hd__$*.log 2>&1 \
 	    || { cat build/extracted/sky130_fd_sc_hd__$*.log; exit 1; }
 
-compare: $(EXTRACTED) $(KIT_CELLS:%=build/extracted/%.spice) agate/compare.py $(CHARACTER)
+compare: $(KIT_CELLS:%=build/extracted/%.spice) agate/compare.py $(CHARACTER)
 	$(PYTHON) -m agate.compare
 
 # Only make views refreshes the committed views, so that signoff's
 # rebuilt check compares them with a separate build
-views: lef liberty verilog
+views: $(BUILT_LEF) $(LIBERTY) $(VERILOG)
 	@mkdir -p lib verilog
 	cp $(BUILT_LEF) lef/
 	cp $(LIBERTY) lib/
@@ -104,7 +104,7 @@ views: lef liberty verilog
 # Checks
 # ==================================================================
 
-signoff: all liberty verilog
+signoff: all $(LIBERTY) $(VERILOG)
 	signoff run $(CONFIG)
 
 # licon.9 is in neither the kit's deck nor Magic's rules

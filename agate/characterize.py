@@ -23,7 +23,7 @@ CORNERS   = "char/corners.toml"
 CELLS     = "char/cells.toml"
 SIGNOFF   = "signoff/library.toml"
 EXTRACTED = "build/extracted"
-LEF       = "lef"
+LEF       = "build/lef"
 WORK      = "build/char"
 
 OUTPUT    = "Y"
@@ -33,7 +33,7 @@ SUPPLIES  = ("VPWR", "VPB")
 DELAY_PCT    = 50
 SLEW_LOW     = 20
 SLEW_HIGH    = 80
-SETTLED      = 0.01     # fraction of VDD from the final rail at the window's end
+SETTLED      = 0.01     # fraction of VDD from the after state's level at the window's end
 RETRIES      = 3        # sessions after the first, each with four times the window
 STEPS        = 1000     # time steps in the first window, kept on every retry
 
@@ -55,7 +55,6 @@ class Corner:
     slews_ns:        tuple
     verilog_slew_ns: float
     settle_ns:       float
-    signed_off:      bool
 
 
 def read_toml(path):
@@ -82,8 +81,7 @@ def read_corners(path=CORNERS):
         try:
             corner = Corner(name, row["process"], float(row["vdd"]), float(row["temp"]),
                             grid(row["slews_ns"], f"{name} slews_ns"),
-                            float(row["verilog_slew_ns"]), float(row["settle_ns"]),
-                            bool(row["signed_off"]))
+                            float(row["verilog_slew_ns"]), float(row["settle_ns"]))
         except (KeyError, TypeError, ValueError) as error:
             raise CharError(f"{path}: corner {name} is incomplete ({error})")
         if corner.verilog_slew_ns not in corner.slews_ns:
@@ -318,8 +316,8 @@ def first_window(corner, point_slew, load_ff):
 
 def spice_options(path=SIGNOFF):
     # The same simulator options as every signoff simulation
-    spice = read_toml(path).get("spice", {})
-    options = spice.get("options", "")
+    table = read_toml(path).get("spice", {})
+    options = table.get("options", "")
     if not isinstance(options, str):
         raise CharError(f"{path}: [spice] options is not a string")
     return options
@@ -337,17 +335,19 @@ def number(value):
     return f"{value:.6e}"
 
 
-def drive_lines(cell, arc, vdd):
+def drive_lines(cell, start, end, vdd):
+    # Input levels before and after the edge, as 0 or 1 per pin
     lines = []
-    side = dict(arc.side)
     for pin in cell.inputs:
-        if pin == arc.pin:
-            start, end = (0, vdd) if arc.rising else (vdd, 0)
-        else:
-            start = end = vdd * side[pin]
-        lines.append(f"alterparam {pin.lower()}0={number(start)}")
-        lines.append(f"alterparam {pin.lower()}1={number(end)}")
+        lines.append(f"alterparam {pin.lower()}0={number(vdd * start[pin])}")
+        lines.append(f"alterparam {pin.lower()}1={number(vdd * end[pin])}")
     return lines
+
+
+def edge_lines(cell, arc, vdd):
+    side = dict(arc.side)
+    return drive_lines(cell, {**side, arc.pin: int(not arc.rising)},
+                       {**side, arc.pin: int(arc.rising)}, vdd)
 
 
 def point_lines(point):
@@ -390,10 +390,8 @@ def write_deck(path, cell, corner, ports, netlist, points, leakage, options="", 
     lines += ["", ".control", "set num_threads=1"]
 
     for state in leakage:
-        for pin, bit in zip(cell.inputs, state):
-            level = number(vdd * bit)
-            lines.append(f"alterparam {pin.lower()}0={level}")
-            lines.append(f"alterparam {pin.lower()}1={level}")
+        levels = dict(zip(cell.inputs, state))
+        lines += drive_lines(cell, levels, levels, vdd)
         lines += ["reset", "op",
                   f"let supply = -({supply})",
                   f"let level = v({y})",
@@ -401,7 +399,7 @@ def write_deck(path, cell, corner, ports, netlist, points, leakage, options="", 
                   "destroy all"]
 
     for point in quiet:
-        lines += drive_lines(cell, point.arc, vdd) + point_lines(point)
+        lines += edge_lines(cell, point.arc, vdd) + point_lines(point)
         lines += [f"echo AGATE_HOLD {point.index} $&charge", "destroy all"]
 
     for point in points:
@@ -410,7 +408,7 @@ def write_deck(path, cell, corner, ports, netlist, points, leakage, options="", 
         into = "rise" if arc.rising else "fall"
         out = "rise" if output_rises(cell, arc) else "fall"
         pin = arc.pin.lower()
-        lines += drive_lines(cell, arc, vdd) + point_lines(point)
+        lines += edge_lines(cell, arc, vdd) + point_lines(point)
         lines += [f"meas tran t_in when v({pin})={number(half)} {into}=1",
                   f"meas tran t_out when v({y})={number(half)} {out}=1",
                   f"meas tran t_low when v({y})={number(low)} {out}=1",

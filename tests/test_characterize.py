@@ -78,7 +78,7 @@ def test_nand3_holds():
 
 def test_capacitance_is_the_mean_over_side_states():
     cell = characterize.Cell("x", "!(A&B)", (1.0, 2.0), "x")
-    corner = characterize.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0, False)
+    corner = characterize.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0)
     result = fake_result(cell, {})
     for point in result["points"]:
         point["capacitance_ff"] = 3.0 if point["slew_ns"] == 10.0 and point["load_ff"] == 1.0 \
@@ -120,7 +120,7 @@ def fake_result(cell, delays):
 @pytest.mark.parametrize("first, second", [(5.0, 7.0), (7.0, 5.0)])
 def test_slowest_side_state_in_both_orders(first, second):
     cell = aoi21()
-    corner = characterize.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0, False)
+    corner = characterize.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0)
     slow_side = (("A", 0), ("B", 1))
     fast_side = (("A", 1), ("B", 0))
     result = fake_result(cell, {("C", slow_side, True): first,
@@ -143,7 +143,7 @@ def test_worst_of_nothing_fails():
 
 def test_missing_table_point_fails(cells):
     cell = cells["agate_inv_1"]
-    corner = characterize.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0, False)
+    corner = characterize.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0)
     result = fake_result(cell, {})
     result["points"].pop()
     with pytest.raises(CharError):
@@ -176,7 +176,7 @@ def test_output_pin_limit_reads_every_slew_row_and_edge():
     # Only the fall's last slew row reaches the limit of 20 ns, between
     # 1 fF (3 ns) and 2 fF (25 ns): 1 + 17 / 22 fF
     cell = characterize.Cell("x", "!A", (1.0, 2.0), "x")
-    corner = characterize.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0, False)
+    corner = characterize.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0)
     quiet = [[1.0, 2.0], [1.0, 2.0]]
     made = {("A", "rise"): {"delay_ns": quiet, "transition_ns": quiet, "energy_fj": quiet},
             ("A", "fall"): {"delay_ns": quiet, "transition_ns": [[1.0, 2.0], [3.0, 25.0]],

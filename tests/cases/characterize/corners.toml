@@ -9,4 +9,3 @@ temp            = 25
 slews_ns        = [10, 30, 90]
 verilog_slew_ns = 90
 settle_ns       = 30
-signed_off      = true
