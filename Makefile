@@ -32,7 +32,8 @@ TECH_LEF   := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_h
 BLOCK      := build/block/agate_block
 KIT_CELLS  := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand3_1 \
               sky130_fd_sc_hd__nor3_1
-CHARACTER  := agate/characterize.py agate/liberty.py agate/spice.py \
+CHARACTER  := agate/characterizer/characterize.py agate/characterizer/common.py \
+              agate/characterizer/liberty.py agate/characterizer/spice.py \
               char/corners.toml char/cells.toml $(EXTRACTED) $(BUILT_LEF) $(CONFIG)
 
 # ==================================================================
@@ -83,13 +84,13 @@ build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice $(CONFIG)
 
 # One characteriser run spreads both signed-off corners over its pool
 $(LIBERTY) &: $(CHARACTER)
-	$(PYTHON) -m agate.characterize $(SIGNED)
+	$(PYTHON) -m agate.characterizer.characterize $(SIGNED)
 
 build/lib/agate_%.lib: $(CHARACTER)
-	$(PYTHON) -m agate.characterize $*
+	$(PYTHON) -m agate.characterizer.characterize $*
 
-$(VERILOG) &: $(LIBERTY) agate/verilog.py char/cells.toml
-	$(PYTHON) -m agate.verilog
+$(VERILOG) &: $(LIBERTY) agate/characterizer/verilog.py char/cells.toml
+	$(PYTHON) -m agate.characterizer.verilog
 
 # The hd cells of the comparison, from the kit's layouts
 build/extracted/sky130_fd_sc_hd__%.spice: $(CONFIG)
@@ -97,8 +98,8 @@ build/extracted/sky130_fd_sc_hd__%.spice: $(CONFIG)
 	signoff extract $(CONFIG) sky130_fd_sc_hd__$* > build/extracted/sky130_fd_sc_hd__$*.log 2>&1 \
 	    || { cat build/extracted/sky130_fd_sc_hd__$*.log; exit 1; }
 
-compare: $(KIT_CELLS:%=build/extracted/%.spice) agate/compare.py $(CHARACTER)
-	$(PYTHON) -m agate.compare
+compare: $(KIT_CELLS:%=build/extracted/%.spice) agate/studies/compare.py $(CHARACTER)
+	$(PYTHON) -m agate.studies.compare
 
 # Only make views refreshes the committed views, so that signoff's
 # rebuilt check compares them with a separate build
@@ -112,13 +113,13 @@ views: $(BUILT_LEF) $(LIBERTY) $(VERILOG)
 # Routed block
 # ==================================================================
 
-$(BLOCK).v: build/schematic/$(DECODER).spice agate/block.py char/cells.toml
+$(BLOCK).v: build/schematic/$(DECODER).spice agate/macro/block.py char/cells.toml
 	@mkdir -p $(@D)
-	$(PYTHON) -m agate.block $< --output $@
+	$(PYTHON) -m agate.macro.block $< --output $@
 
-$(BLOCK)_hd.v: build/schematic/$(DECODER).spice agate/block.py char/cells.toml
+$(BLOCK)_hd.v: build/schematic/$(DECODER).spice agate/macro/block.py char/cells.toml
 	@mkdir -p $(@D)
-	$(PYTHON) -m agate.block $< --library hd --output $@
+	$(PYTHON) -m agate.macro.block $< --library hd --output $@
 
 block: $(BLOCK).v $(BLOCK).odb $(BLOCK).def $(BLOCK).gds
 
@@ -153,8 +154,8 @@ $(HD_RUN)/6_final.def: $(BLOCK)_hd.v flow/hd/config.mk flow/hd/constraint.sdc
 	env -u MAKEFLAGS -u MFLAGS $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/hd/config.mk \
 	    > build/hd/flow.log 2>&1 || { tail -40 build/hd/flow.log; exit 1; }
 
-compare-block: $(HD_RUN)/6_final.def $(BLOCK).def $(BUILT_LEF) agate/blockstats.py
-	$(PYTHON) -m agate.blockstats compare --agate $(BLOCK).def \
+compare-block: $(HD_RUN)/6_final.def $(BLOCK).def $(BUILT_LEF) agate/macro/blockstats.py
+	$(PYTHON) -m agate.macro.blockstats compare --agate $(BLOCK).def \
 	    --agate-lef $(TECH_LEF) lef/agate_site.lef $(BUILT_LEF) \
 	    --hd $(HD_RUN)/6_final.def --hd-lef $(HD_LEFS) --tolerance $(UTIL_SPREAD) \
 	    --output doc/block_comparison.rst
@@ -165,8 +166,8 @@ compare-block: $(HD_RUN)/6_final.def $(BLOCK).def $(BUILT_LEF) agate/blockstats.
 # ==================================================================
 
 # Any corners of char/corners.toml, into build/decode/
-decode: build/schematic/$(DECODER).spice agate/decode.py
-	$(PYTHON) -m agate.decode --netlist $< --corner $(CORNER)
+decode: build/schematic/$(DECODER).spice agate/macro/decode.py
+	$(PYTHON) -m agate.macro.decode --netlist $< --corner $(CORNER)
 
 # ==================================================================
 # Checks
@@ -179,7 +180,7 @@ signoff: all $(LIBERTY) $(VERILOG) block
 
 # licon.9 is in neither the kit's deck nor Magic's rules
 rules: layouts
-	$(PYTHON) -m agate.licon9 $(GDS) --tap build/gds/agate_tap_1.gds
+	$(PYTHON) -m agate.verify.licon9 $(GDS) --tap build/gds/agate_tap_1.gds
 
 test:
 	$(PYTHON) -m pytest -q -rs tests

@@ -9,8 +9,8 @@ import subprocess
 
 import pytest
 
-from agate import block
-from agate.block import BlockError
+from agate.macro import block
+from agate.macro.block import BlockError
 
 ROOT      = pathlib.Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "build" / "schematic" / "agate_decoder_6to64.spice"
@@ -177,7 +177,7 @@ def test_garbled_netlist_fails(case, message):
 
 
 def test_command_line_fails_without_output_file(tmp_path):
-    done = subprocess.run(["python3", "-m", "agate.block", str(CASES / "no_ends.spice"),
+    done = subprocess.run(["python3", "-m", "agate.macro.block", str(CASES / "no_ends.spice"),
                            "--output", str(tmp_path / "out.v")],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1

@@ -10,8 +10,9 @@ import subprocess
 
 import pytest
 
-from agate import characterize, liberty, verilog
-from agate.characterize import Arc, CharError, Point
+from agate.characterizer import characterize, common, liberty, verilog
+from agate.characterizer.common import Arc, CharError
+from agate.characterizer.characterize import Point
 
 ROOT      = pathlib.Path(__file__).parent.parent
 CASES     = ROOT / "tests" / "cases" / "characterize"
@@ -21,12 +22,12 @@ MODELS    = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 @pytest.fixture(scope="module")
 def corners():
-    return characterize.read_corners(ROOT / characterize.CORNERS)
+    return common.read_corners(ROOT / common.CORNERS)
 
 
 @pytest.fixture(scope="module")
 def cells():
-    return characterize.read_cells(ROOT / characterize.CELLS)[0]
+    return common.read_cells(ROOT / common.CELLS)[0]
 
 
 LEVELS = {"0": 0.5, "1": 0.0}    # agate_inv_1's output at A low and A high
@@ -35,7 +36,7 @@ LEVELS = {"0": 0.5, "1": 0.0}    # agate_inv_1's output at A low and A high
 def aoi21():
     # Pin C passes its edge under three side states, which exercises
     # the pick of the slowest
-    return characterize.Cell("test_aoi21", "!(A&B|C)", (1.0, 2.0), "test cell")
+    return common.Cell("test_aoi21", "!(A&B|C)", (1.0, 2.0), "test cell")
 
 
 # ==================================================================
@@ -49,36 +50,36 @@ def aoi21():
     ("!(A&B|C)",  {(1, 1, 0): 0, (0, 1, 0): 1, (0, 0, 1): 0}),
 ])
 def test_functions(function, truth):
-    pins = characterize.pins_of(function)
+    pins = common.pins_of(function)
     for levels, expected in truth.items():
-        assert characterize.evaluate(function, dict(zip(pins, levels))) == bool(expected)
+        assert common.evaluate(function, dict(zip(pins, levels))) == bool(expected)
 
 
 @pytest.mark.parametrize("function", ["!(A&", "A&&B", "A B", "!(A", "A+B", ""])
 def test_garbled_function_fails(function):
     with pytest.raises(CharError):
-        characterize.evaluate(function, {"A": 1, "B": 0})
+        common.evaluate(function, {"A": 1, "B": 0})
 
 
 def test_nand3_arcs(cells):
-    found = characterize.arcs(cells["agate_nand3_1"])
+    found = common.arcs(cells["agate_nand3_1"])
     assert len(found) == 6
     for arc in found:
         assert all(level == 1 for _, level in arc.side)
-        assert characterize.output_rises(cells["agate_nand3_1"], arc) != arc.rising
-    assert characterize.unateness(cells["agate_nor3_1"], "B") == "negative_unate"
+        assert common.output_rises(cells["agate_nand3_1"], arc) != arc.rising
+    assert common.unateness(cells["agate_nor3_1"], "B") == "negative_unate"
 
 
 def test_nand3_holds():
     # Each input has three side states that keep the output high
-    found = characterize.holds(characterize.Cell("x", "!(A&B&C)", (1.0,), "x"))
+    found = common.holds(common.Cell("x", "!(A&B&C)", (1.0,), "x"))
     assert len(found) == 3 * 3 * 2
     assert not any(all(level == 1 for _, level in arc.side) for arc in found)
 
 
 def test_capacitance_is_the_mean_over_side_states():
-    cell = characterize.Cell("x", "!(A&B)", (1.0, 2.0), "x")
-    corner = characterize.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0)
+    cell = common.Cell("x", "!(A&B)", (1.0, 2.0), "x")
+    corner = common.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0)
     result = fake_result(cell, {})
     for point in result["points"]:
         point["capacitance_ff"] = 3.0 if point["slew_ns"] == 10.0 and point["load_ff"] == 1.0 \
@@ -86,15 +87,15 @@ def test_capacitance_is_the_mean_over_side_states():
     result["holds"] = [{"pin": pin, "side": [[other, 0]], "rising": rising,
                         "capacitance_ff": 1.0}
                        for pin, other in (("A", "B"), ("B", "A")) for rising in (True, False)]
-    found = characterize.capacitance(cell, corner, result)
+    found = common.capacitance(cell, corner, result)
     assert found[("A", "rise")] == pytest.approx(2.0)
     result["holds"].pop()
     with pytest.raises(CharError, match="capacitance figures"):
-        characterize.capacitance(cell, corner, result)
+        common.capacitance(cell, corner, result)
 
 
 def test_side_states_of_aoi21():
-    sides = {arc.side for arc in characterize.arcs(aoi21()) if arc.pin == "C" and arc.rising}
+    sides = {arc.side for arc in common.arcs(aoi21()) if arc.pin == "C" and arc.rising}
     assert sides == {(("A", 0), ("B", 0)), (("A", 0), ("B", 1)), (("A", 1), ("B", 0))}
 
 
@@ -105,7 +106,7 @@ def test_side_states_of_aoi21():
 def fake_result(cell, delays):
     # delays maps (pin, side, rising) to a delay in ns at every point
     points = []
-    for arc in characterize.arcs(cell):
+    for arc in common.arcs(cell):
         for slew in (10.0, 20.0):
             for load in cell.loads_ff:
                 delay = delays.get((arc.pin, arc.side, arc.rising), 1.0)
@@ -120,12 +121,12 @@ def fake_result(cell, delays):
 @pytest.mark.parametrize("first, second", [(5.0, 7.0), (7.0, 5.0)])
 def test_slowest_side_state_in_both_orders(first, second):
     cell = aoi21()
-    corner = characterize.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0)
+    corner = common.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0)
     slow_side = (("A", 0), ("B", 1))
     fast_side = (("A", 1), ("B", 0))
     result = fake_result(cell, {("C", slow_side, True): first,
                                 ("C", fast_side, True): second})
-    made = characterize.tables(cell, corner, result)
+    made = common.tables(cell, corner, result)
     # C rising makes the output fall
     assert made[("C", "fall")]["delay_ns"][0][0] == max(first, second)
     assert made[("C", "fall")]["transition_ns"][1][1] == 2 * max(first, second)
@@ -133,21 +134,21 @@ def test_slowest_side_state_in_both_orders(first, second):
 
 @pytest.mark.parametrize("values", [[1.0, 3.0, 2.0], [3.0, 1.0, 2.0], [2.0, 1.0, 3.0]])
 def test_worst_in_every_order(values):
-    assert characterize.worst(values) == 3.0
+    assert common.worst(values) == 3.0
 
 
 def test_worst_of_nothing_fails():
     with pytest.raises(CharError):
-        characterize.worst([])
+        common.worst([])
 
 
 def test_missing_table_point_fails(cells):
     cell = cells["agate_inv_1"]
-    corner = characterize.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0)
+    corner = common.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0)
     result = fake_result(cell, {})
     result["points"].pop()
     with pytest.raises(CharError):
-        characterize.tables(cell, corner, result)
+        common.tables(cell, corner, result)
 
 
 # ==================================================================
@@ -168,15 +169,15 @@ TRANSITIONS = [[10.0, 20.0, 40.0],
     (40.1, 4.0),                # past the last load's slowest: held to the grid
 ])
 def test_max_capacitance_just_past_each_bound(limit, load):
-    assert characterize.max_capacitance((10.0, 20.0), LOADS, TRANSITIONS, limit) == \
+    assert common.max_capacitance((10.0, 20.0), LOADS, TRANSITIONS, limit) == \
         pytest.approx(load)
 
 
 def test_output_pin_limit_reads_every_slew_row_and_edge():
     # Only the fall's last slew row reaches the limit of 20 ns, between
     # 1 fF (3 ns) and 2 fF (25 ns): 1 + 17 / 22 fF
-    cell = characterize.Cell("x", "!A", (1.0, 2.0), "x")
-    corner = characterize.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0)
+    cell = common.Cell("x", "!A", (1.0, 2.0), "x")
+    corner = common.Corner("test", "tt", 0.5, 25, (10.0, 20.0), 10.0, 1.0)
     quiet = [[1.0, 2.0], [1.0, 2.0]]
     made = {("A", "rise"): {"delay_ns": quiet, "transition_ns": quiet, "energy_fj": quiet},
             ("A", "fall"): {"delay_ns": quiet, "transition_ns": [[1.0, 2.0], [3.0, 25.0]],
@@ -189,7 +190,7 @@ def test_output_pin_limit_reads_every_slew_row_and_edge():
 def test_max_capacitance_takes_the_slowest_row_in_both_orders():
     swapped = [TRANSITIONS[1], TRANSITIONS[0]]
     for rows in (TRANSITIONS, swapped):
-        assert characterize.max_capacitance((10.0, 20.0), LOADS, rows, 17.0) == \
+        assert common.max_capacitance((10.0, 20.0), LOADS, rows, 17.0) == \
             pytest.approx(1.5)
 
 
@@ -211,30 +212,30 @@ def test_verilog_slew_off_the_grid_fails(tmp_path):
     text = (CASES / "corners.toml").read_text().replace("verilog_slew_ns = 90",
                                                         "verilog_slew_ns = 91")
     with pytest.raises(CharError, match="not a point of its grid"):
-        characterize.read_corners(write(tmp_path / "corners.toml", text))
+        common.read_corners(write(tmp_path / "corners.toml", text))
 
 
 def test_falling_grid_fails(tmp_path):
     text = (CASES / "corners.toml").read_text().replace("[10, 30, 90]", "[10, 90, 30]")
     with pytest.raises(CharError, match="rising"):
-        characterize.read_corners(write(tmp_path / "corners.toml", text))
+        common.read_corners(write(tmp_path / "corners.toml", text))
 
 
 def test_missing_corner_table_fails(tmp_path):
     with pytest.raises(CharError, match="missing"):
-        characterize.read_corners(tmp_path / "corners.toml")
+        common.read_corners(tmp_path / "corners.toml")
 
 
 def test_garbled_corner_table_fails(tmp_path):
     with pytest.raises(CharError):
-        characterize.read_corners(write(tmp_path / "corners.toml", "[tt\nvdd = "))
+        common.read_corners(write(tmp_path / "corners.toml", "[tt\nvdd = "))
 
 
 def test_cell_grid_without_the_verilog_load_fails(tmp_path):
-    text = (ROOT / characterize.CELLS).read_text().replace("[1, 3, 6, 16, 48]",
+    text = (ROOT / common.CELLS).read_text().replace("[1, 3, 6, 16, 48]",
                                                             "[1, 3, 7, 16, 48]", 1)
     with pytest.raises(CharError, match="verilog_load_ff"):
-        characterize.read_cells(write(tmp_path / "cells.toml", text))
+        common.read_cells(write(tmp_path / "cells.toml", text))
 
 
 def test_unknown_corner_exits_nonzero(capsys):
@@ -248,17 +249,17 @@ def test_unknown_corner_exits_nonzero(capsys):
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(CharError, match="missing"):
-        characterize.read_ports(tmp_path / "agate_inv_1.spice", "agate_inv_1")
+        common.read_ports(tmp_path / "agate_inv_1.spice", "agate_inv_1")
 
 
 def test_netlist_without_ends_fails():
     with pytest.raises(CharError, match=".ends"):
-        characterize.read_ports(CASES / "no_ends_agate_inv_1.spice", "agate_inv_1")
+        common.read_ports(CASES / "no_ends_agate_inv_1.spice", "agate_inv_1")
 
 
 def test_netlist_of_another_cell_fails():
     with pytest.raises(CharError, match="not one"):
-        characterize.read_ports(CASES / "no_ends_agate_inv_1.spice", "agate_inv_4")
+        common.read_ports(CASES / "no_ends_agate_inv_1.spice", "agate_inv_4")
 
 
 def test_output_is_read():
@@ -308,7 +309,7 @@ def replay(cell, corner, settle=True, skip_leak=False, code=0):
         points = {point.index: point for point in characterize.plan(cell, corner)}
         for index in re.findall(r"echo AGATE_ARC (\d+)", text):
             point = points[int(index)]
-            rises = characterize.output_rises(cell, point.arc)
+            rises = common.output_rises(cell, point.arc)
             end = corner.vdd if rises == settle else 0.0
             charge = 1e-16 if point.arc.rising else -1e-16
             lines.append(f"AGATE_ARC {index} 2e-8 3e-8 {charge} 1e-16 {end}")
@@ -331,7 +332,7 @@ def test_nand3_session_reads_every_hold(tmp_path, monkeypatch, cells, corners):
     monkeypatch.setattr(characterize, "ngspice", replay(cell, corner))
     result = characterize.characterise(cell, corner, EXTRACTED / "agate_nand3_1.spice", tmp_path)
     assert len(result["holds"]) == 18
-    assert characterize.capacitance(cell, corner, result)[("A", "rise")] == \
+    assert common.capacitance(cell, corner, result)[("A", "rise")] == \
         pytest.approx(1e-16 / 0.5 * 1e15)
 
 
@@ -447,8 +448,8 @@ def fresh(tmp_path_factory):
     # in build/char, so that the tests judge the code and not the
     # committed files, which signoff's rebuilt check holds to the build
     folder = tmp_path_factory.mktemp("views")
-    corners = characterize.read_corners(ROOT / characterize.CORNERS)
-    cells, load = characterize.read_cells(ROOT / characterize.CELLS)
+    corners = common.read_corners(ROOT / common.CORNERS)
+    cells, load = common.read_cells(ROOT / common.CELLS)
     for name in ("tt_025C_0v50", "ss_n40C_0v50"):
         results = {}
         for cell in cells.values():
@@ -530,7 +531,7 @@ def table_entry(path, cell, pin, kind, slew_ns, load_pf):
 def test_verilog_delays_are_the_stated_table_entries(cell, corners, fresh):
     text = (fresh / "verilog" / f"{cell}.v").read_text()
     tt, ss = corners["tt_025C_0v50"], corners["ss_n40C_0v50"]
-    load_pf = characterize.read_cells(ROOT / characterize.CELLS)[1] * 1e-3
+    load_pf = common.read_cells(ROOT / common.CELLS)[1] * 1e-3
     paths = SPECIFY.findall(text)
     assert paths, f"{cell} has no specify paths"
     for pin, rise, fall in paths:
@@ -709,7 +710,7 @@ def compared_points(first, second):
 
 @pytest.mark.parametrize("first, second", [(10.0, 12.0), (12.0, 10.0)])
 def test_comparison_takes_the_slowest_input_in_both_orders(first, second):
-    from agate import compare
+    from agate.studies import compare
     row = compare.summary(compared_points(first, second))
     assert row["rise_ns"] == 12.0
     assert row["fall_ns"] == 5.0
@@ -719,13 +720,13 @@ def test_comparison_takes_the_slowest_input_in_both_orders(first, second):
 
 
 def test_comparison_of_no_points_fails():
-    from agate import compare
+    from agate.studies import compare
     with pytest.raises(CharError):
         compare.summary({"cell": "test", "points": [], "leakage_nw": {}})
 
 
 def test_comparison_reports_only_an_unfinished_edge(monkeypatch, cells, corners):
-    from agate import compare
+    from agate.studies import compare
 
     def never(*args):
         raise CharError("test at tt: 2 points never settled or measured")

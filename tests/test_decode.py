@@ -10,8 +10,9 @@ import subprocess
 
 import pytest
 
-from agate import decode, spice
-from agate.decode import DecodeError, Timing
+from agate.characterizer import spice
+from agate.macro import decode
+from agate.macro.decode import DecodeError, Timing
 
 ROOT      = pathlib.Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "build" / "schematic" / "agate_decoder_6to64.spice"
@@ -394,7 +395,7 @@ def test_netlist_without_the_macro_ports_fails(case, message):
 def test_command_line_fails_without_a_netlist():
     environment = {key: value for key, value in os.environ.items()
                    if not key.startswith("SIGNOFF_")}
-    done = subprocess.run(["python3", "-m", "agate.decode", "--corner", "tt_025C_0v50"],
+    done = subprocess.run(["python3", "-m", "agate.macro.decode", "--corner", "tt_025C_0v50"],
                           cwd=ROOT, capture_output=True, text=True, env=environment)
     assert done.returncode == 1
     assert "no netlist" in done.stderr

@@ -10,8 +10,9 @@ import sys
 
 import pytest
 
-from agate import levels, spice
-from agate.levels import LevelsError, Point
+from agate.characterizer import spice
+from agate.verify import levels
+from agate.verify.levels import LevelsError, Point
 
 CASES = pathlib.Path(__file__).parent / "cases" / "levels"
 NAND3 = CASES / "agate_nand3_1.spice"
@@ -236,7 +237,7 @@ def test_ngspice_exit_code_fails(replay):
 def nand3_run(tmp_path_factory):
     workdir = tmp_path_factory.mktemp("nand3")
     done = subprocess.run(
-        [sys.executable, "-m", "agate.levels", "--cell", "agate_nand3_1",
+        [sys.executable, "-m", "agate.verify.levels", "--cell", "agate_nand3_1",
          "--netlist", str(NAND3), "--workdir", str(workdir)],
         cwd=pathlib.Path(__file__).parent.parent, capture_output=True, text=True)
     return done, workdir

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from agate import licon9
+from agate.verify import licon9
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -9,7 +9,7 @@ import re
 import sys
 import tomllib
 
-from agate import spice
+from agate.characterizer import spice
 
 # ==================================================================
 # Settings
@@ -291,7 +291,7 @@ def convert(netlist, library="agate", cells_table=CELLS, top=TOP):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m agate.block",
+        prog="python3 -m agate.macro.block",
         description=f"Writes {BLOCK}, the flat Verilog of the decoder from its "
                     "schematic netlist, with one instance of each unused row cell.")
     parser.add_argument("netlist", help="xschem netlist of the decoder")

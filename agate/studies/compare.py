@@ -8,8 +8,9 @@ import dataclasses
 import pathlib
 import sys
 
-from agate.characterize import (CharError, EXTRACTED, Cell, characterise, read_cells,
-                                read_corners, spice_options, workers)
+from agate.characterizer.common import (CharError, EXTRACTED, Cell, read_cells, read_corners,
+                                       spice_options)
+from agate.characterizer.characterize import characterise, workers
 
 PAIRS = (("agate_inv_1",   "sky130_fd_sc_hd__inv_1"),
          ("agate_inv_4",   "sky130_fd_sc_hd__inv_4"),
@@ -112,7 +113,7 @@ def report(corners, load_ff, table):
 # ==================================================================
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m agate.compare")
+    parser = argparse.ArgumentParser(prog="python3 -m agate.studies.compare")
     parser.add_argument("--netlists", default=EXTRACTED)
     parser.add_argument("--workdir", default=WORK)
     parser.add_argument("--report", default=REPORT)

@@ -14,7 +14,7 @@ import shutil
 import subprocess
 import sys
 
-from agate import spice
+from agate.characterizer import spice
 
 # ==================================================================
 # Conditions
@@ -382,7 +382,7 @@ def every_cell(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m agate.levels",
+        prog="python3 -m agate.verify.levels",
         description=f"Static output levels of a logic cell at {VDD:.2f} V over "
                     "five process corners at -40 C and 125 C.")
     choice = parser.add_mutually_exclusive_group(required=True)

@@ -141,7 +141,7 @@ def worst(results):
 # ==================================================================
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m agate.licon9")
+    parser = argparse.ArgumentParser(prog="python3 -m agate.verify.licon9")
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--tap", help="tap cell GDS to place on both sides")
     args = parser.parse_args(argv)

@@ -6,9 +6,9 @@ import argparse
 import pathlib
 import sys
 
-from agate import liberty
-from agate.characterize import (CELLS, CharError, EXTRACTED, OUTPUT, read_cells,
-                                read_corners, read_ports, tokens)
+from agate.characterizer import liberty
+from agate.characterizer.common import (CELLS, CharError, EXTRACTED, OUTPUT, read_cells,
+                                       read_corners, read_ports, tokens)
 
 TYPICAL = "tt_025C_0v50"
 SLOW    = "ss_n40C_0v50"
@@ -135,7 +135,7 @@ def model(cell, ports, timing, slews, load_ff):
 # ==================================================================
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m agate.verilog")
+    parser = argparse.ArgumentParser(prog="python3 -m agate.characterizer.verilog")
     parser.add_argument("--lib", default="build/lib", help="folder of agate_<corner>.lib")
     parser.add_argument("--netlists", default=EXTRACTED)
     parser.add_argument("--out", default="build/verilog")

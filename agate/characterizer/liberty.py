@@ -5,9 +5,9 @@
 import pathlib
 import re
 
-from agate.characterize import (CharError, DELAY_PCT, OUTPUT, SLEW_HIGH, SLEW_LOW,
-                                capacitance, max_capacitance, read_ports, state_name,
-                                states, tables, unateness)
+from agate.characterizer.common import (CharError, DELAY_PCT, OUTPUT, SLEW_HIGH, SLEW_LOW,
+                                       capacitance, max_capacitance, read_ports, state_name,
+                                       states, tables, unateness)
 
 # Liberty units against the characteriser's ns, fF, fJ and nW
 CAP_UNIT    = 1e-3      # pF per fF

@@ -664,7 +664,7 @@ def print_stats(stats):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m agate.blockstats")
+    parser = argparse.ArgumentParser(prog="python3 -m agate.macro.blockstats")
     commands = parser.add_subparsers(dest="command", required=True)
     single = commands.add_parser("measure", help="figures of one routed DEF")
     single.add_argument("def_file")

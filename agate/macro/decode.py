@@ -14,7 +14,7 @@ import shutil
 import subprocess
 import sys
 
-from agate import characterize, spice
+from agate.characterizer import common, spice
 
 # ==================================================================
 # Conditions
@@ -59,8 +59,8 @@ def node(port):
 
 def read_corner(name, table=CORNERS):
     try:
-        corners = characterize.read_corners(table)
-    except characterize.CharError as error:
+        corners = common.read_corners(table)
+    except common.CharError as error:
         raise DecodeError(str(error))
     if name not in corners:
         raise DecodeError(f"{table} has no corner {name} "
@@ -289,8 +289,8 @@ def header_lines(corner, header):
 
 def spice_options(config=CONFIG):
     try:
-        return characterize.spice_options(config)
-    except characterize.CharError as error:
+        return common.spice_options(config)
+    except common.CharError as error:
         raise DecodeError(str(error))
 
 
@@ -633,7 +633,7 @@ def parse_addresses(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m agate.decode",
+        prog="python3 -m agate.macro.decode",
         description=f"Walks every address of {MACRO} with en_n low and high, and "
                     "compares each wordline with the Verilog model.")
     parser.add_argument("--netlist", help="netlist of the macro "

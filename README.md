@@ -42,7 +42,8 @@ is a row of the pending list, `signoff/pending`.
 ## 2. Timing views
 
 Every cell has a Liberty view at the two signed-off corners and a
-behavioural Verilog model. The characteriser (`python3 -m agate.characterize`)
+behavioural Verilog model. The characteriser
+(`python3 -m agate.characterizer.characterize`)
 simulates the netlist that `signoff extract` writes, with the combined
 sky130 models, in ngspice 45. One ngspice session serves one cell at one
 corner and runs every arc, input slew and load from a `.control` block
@@ -146,7 +147,7 @@ apart from any layout, and the behavioural Verilog model
 above.
 
 `addr` must be stable from before `en_n` falls until after it rises. The
-decode bench (`python3 -m agate.decode`) checks the function on any
+decode bench (`python3 -m agate.macro.decode`) checks the function on any
 netlist of the macro. For each address of its walk it drops `en_n`,
 raises it again and moves to the next address half a window later. The
 walk first steps both 3-bit groups of the address together through every
@@ -164,7 +165,7 @@ and one that changes must cross mid-supply exactly once. The window is
 `signoff run signoff/decoder.toml` runs the bench on the schematic
 netlist at both corners until the macro's layout exists, and holds its
 error count at 0 and its combinations at 128. The table below gives the
-bench's figures from `python3 -m agate.decode --netlist
+bench's figures from `python3 -m agate.macro.decode --netlist
 build/schematic/agate_decoder_6to64.spice --corner tt_025C_0v50
 ss_n40C_0v50`.
 
@@ -193,7 +194,7 @@ shows.
 ## 5. Routed block
 
 The routed block `agate_block` is the decoder's flat netlist, written
-from the xschem netlist by `python3 -m agate.block` with one instance of
+from the xschem netlist by `python3 -m agate.macro.block` with one instance of
 every row cell that the decoder does not use (none at present). OpenROAD
 places and routes it with `flow/agate_block.tcl` on a core of whole rows
 and sites, sized from the linked logic cells' area for 50% utilisation
@@ -230,25 +231,33 @@ with more on met2 and met3 and less on met1.
 
 The sources and committed views are placed as follows.
 
-| path              | holds                                                        |
-|-------------------|--------------------------------------------------------------|
-| `cells/<cell>/`   | sheets, symbols and layout script of a leaf or the decoder   |
-| `agate/`          | Python package: benches, characteriser, view writers         |
-| `char/`           | corner table, cell functions and index grids                 |
-| `benches/`        | ngspice decks of the benches                                 |
-| `flow/`           | place-and-route and GDS streaming of the routed block        |
-| `flow/hd/`        | OpenROAD-flow-scripts configuration of the hd block          |
-| `signoff/`        | sign-off configuration, locked limits and the pending list   |
-| `lef/`            | committed LEF views                                          |
-| `lib/`            | committed Liberty views                                      |
-| `verilog/`        | committed Verilog models                                     |
-| `doc/`            | design review, datasheets and reports                        |
-| `tests/`          | Python tests                                                 |
-| `tests/cases/`    | test inputs written by the project                           |
-| `tests/fixtures/` | test files taken from elsewhere                              |
-| `tests/faults/`   | planted fault patches                                        |
-| `.ci/run`         | CI script                                                    |
-| `build/`          | every built view, never committed                            |
+| path                   | holds                                                      |
+|------------------------|------------------------------------------------------------|
+| `cells/<cell>/`        | sheets, symbols and layout script of a leaf or the decoder |
+| `agate/characterizer/` | characteriser, SPICE helpers, Liberty and Verilog writers  |
+| `agate/macro/`         | decode bench, block netlist and block measurement          |
+| `agate/verify/`        | the project's `levels` and licon.9 checks                  |
+| `agate/studies/`       | hd comparison                                              |
+| `char/`                | corner table, cell functions and index grids               |
+| `benches/`             | ngspice decks of the benches                               |
+| `flow/`                | place-and-route and GDS streaming of the routed block      |
+| `flow/hd/`             | OpenROAD-flow-scripts configuration of the hd block        |
+| `signoff/`             | sign-off configuration, locked limits and the pending list |
+| `lef/`                 | committed LEF views                                        |
+| `lib/`                 | committed Liberty views                                    |
+| `verilog/`             | committed Verilog models                                   |
+| `doc/`                 | design review, datasheets and reports                      |
+| `tests/`               | Python tests                                               |
+| `tests/cases/`         | test inputs written by the project                         |
+| `tests/fixtures/`      | test files taken from elsewhere                            |
+| `tests/faults/`        | planted fault patches                                      |
+| `.ci/run`              | CI script                                                  |
+| `build/`               | every built view, never committed                          |
+
+The Python package is split by what its modules serve. Corners, cell
+functions, arcs and the reduction of results to tables sit in
+`agate/characterizer/common.py`, which both the characteriser and the
+Liberty writer import, so that neither imports the other back.
 
 ## 7. Tools
 
@@ -312,7 +321,7 @@ then the project's licon.9 check (`make rules`) and the Python tests. Only a run
 line is `SIGNOFF PASS` is signed off. While the pending list holds a row,
 the run ends with `SIGNOFF OPEN`, which is not a sign-off.
 
-The sign-off run includes the `levels` bench (`python3 -m agate.levels`),
+The sign-off run includes the `levels` bench (`python3 -m agate.verify.levels`),
 which holds the operating point of every input vector of each extracted
 logic cell within 0.1 VDD of its rail at 0.50 V, at tt, ss, ff, sf and fs
 and at -40 C and 125 C. It also runs the `leaf_delay` deck
@@ -331,7 +340,7 @@ Every simulation of the sign-off, and the characteriser, runs with
 across every reverse-biased junction at 0.5 V, which is more than a
 whole cell's leakage at 25 C.
 
-The licon.9 check (`python3 -m agate.licon9`) keeps every poly contact
+The licon.9 check (`python3 -m agate.verify.licon9`) keeps every poly contact
 0.11 um from PSDM on each cell's GDS, alone and between two taps, because
 neither the kit's KLayout deck nor Magic's rules check it against the
 implant that mask hints draw.
