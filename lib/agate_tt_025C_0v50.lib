@@ -1,5 +1,6 @@
-/* agate_tt_025C_0v50.lib, written by agate.characterize from the netlists
-   that signoff extract writes. Rebuild it with make liberty; never edit it.
+/* agate_tt_025C_0v50.lib, written by agate.characterizer.characterize from
+   the netlists that signoff extract writes. Rebuild it with make liberty;
+   never edit it.
 
    Corner tt_025C_0v50: process tt, 0.5 V, 25 C,
    the combined sky130 models, ngspice 45 in HSPICE mode.

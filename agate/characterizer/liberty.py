@@ -65,8 +65,9 @@ def template_name(kind, loads):
 
 def header(corner, load_ff):
     return f"""\
-/* agate_{corner.name}.lib, written by agate.characterize from the netlists
-   that signoff extract writes. Rebuild it with make liberty; never edit it.
+/* agate_{corner.name}.lib, written by agate.characterizer.characterize from
+   the netlists that signoff extract writes. Rebuild it with make liberty;
+   never edit it.
 
    Corner {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C,
    the combined sky130 models, ngspice 45 in HSPICE mode.
