@@ -41,7 +41,7 @@ CHARACTER  := agate/characterizer/characterize.py agate/characterizer/common.py 
 # ==================================================================
 
 .PHONY: all schematics layouts lef extract liberty verilog views compare block compare-block \
-        decode signoff rules test check clean
+        decode decode-leaves signoff rules test check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -165,8 +165,18 @@ compare-block: $(HD_RUN)/6_final.def $(BLOCK).def $(BUILT_LEF) agate/macro/block
 # Decode on the schematic
 # ==================================================================
 
+LEAVES     := build/leaves/$(DECODER)_leaves.spice
+
 # Any corners of char/corners.toml, into build/decode/
 decode: build/schematic/$(DECODER).spice agate/macro/decode.py
+	$(PYTHON) -m agate.macro.decode --netlist $< --corner $(CORNER)
+
+# The schematic hierarchy with every leaf from its extraction, which is
+# what the macro's layout will bring to the bench
+$(LEAVES): build/schematic/$(DECODER).spice $(EXTRACTED) agate/macro/leaves.py agate/macro/block.py
+	$(PYTHON) -m agate.macro.leaves $< --output $@
+
+decode-leaves: $(LEAVES) agate/macro/decode.py
 	$(PYTHON) -m agate.macro.decode --netlist $< --corner $(CORNER)
 
 # ==================================================================
