@@ -162,7 +162,7 @@ compare-block: $(HD_RUN)/6_final.def $(BLOCK).def $(BUILT_LEF) agate/macro/block
 	$(PYTHON) -m pytest -q -rs tests/test_blockstats.py -k openroad
 
 # ==================================================================
-# Decode on the schematic
+# Decode bench runs
 # ==================================================================
 
 LEAVES     := build/leaves/$(DECODER)_leaves.spice

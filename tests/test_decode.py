@@ -169,6 +169,35 @@ def test_dip_before_en_n_reaches_mid_supply():
     assert [(miss.kind, miss.row) for miss in result.misses] == [("pulse", 9)]
 
 
+def start_from(times, waves, volts, until):
+    # Every wordline sits at volts until it snaps to its own wave, as
+    # after a transient-op fallback that left the rows mid-supply
+    new_times = sorted(set(times) | {until})
+    for name in waves:
+        waves[name] = [decode.value_at(times, waves[name], time) for time in new_times]
+    for row in range(decode.ROWS):
+        wave = waves[f"wl_n_{row}"]
+        for index, time in enumerate(new_times):
+            if time < until:
+                wave[index] = volts
+    times[:] = new_times
+
+
+def test_wordlines_wrong_before_the_first_state_pass():
+    times, waves, states, windows, expected = synthetic((3, 12))
+    start_from(times, waves, 0.35, 0.9 * TIMING.window)
+    assert judge(times, waves, states, windows, expected).errors == 0
+
+
+def test_wordlines_still_wrong_at_the_first_state_fail():
+    times, waves, states, windows, expected = synthetic((3, 12))
+    start_from(times, waves, 0.35, 1.05 * TIMING.window)
+    result = judge(times, waves, states, windows, expected)
+    levels = {miss.row for miss in result.misses
+              if miss.kind == "level" and miss.time == states[0].time}
+    assert levels == set(range(decode.ROWS))
+
+
 def test_every_judged_state_is_held_to_the_swing():
     # A dip exactly at the judged time of one state with en_n high, the
     # sixth of the walk, fails that state's level
@@ -230,6 +259,17 @@ def test_figures_name_every_count():
     assert values["access_ns"] == pytest.approx(200)
 
 
+@pytest.mark.parametrize("fallback, words", [
+    (True,  "operating point from ngspice's transient-op fallback"),
+    (False, "operating point converged"),
+])
+def test_report_names_the_operating_point(fallback, words):
+    result = judge(*synthetic((3, 12)))
+    text = decode.report(result, TIMING, fallback)
+    assert words in text.splitlines()
+    assert "first state held 1000 ns before it is judged" in text
+
+
 def test_enable_that_never_moves_fails():
     times, waves, states, windows, expected = synthetic((3, 12))
     waves["en_n"] = [VDD] * len(times)
@@ -249,6 +289,17 @@ def test_schedule_holds_the_address_around_the_enable():
     # addr[1] rises for 5 to 6 setup before en_n falls for address 6
     assert sources["addr_1"][1] == (pytest.approx(windows[2].start - TIMING.setup), 0.0)
     assert sources["addr_1"][2][1] == VDD
+
+
+def test_first_state_is_held_a_window_before_it_is_judged():
+    states, windows = decode.schedule([5, 6], TIMING)
+    assert states[0].time == pytest.approx(TIMING.window)
+    assert min(state.time for state in states) == states[0].time
+    assert windows[0].start == pytest.approx(TIMING.window)
+    # No input moves before the first judged state
+    for points in decode.waveforms(states, windows, TIMING, VDD).values():
+        assert {volts for time, volts in points if time <= states[0].time} \
+            == {points[0][1]}
 
 
 def test_default_walk_reaches_every_combination():
