@@ -23,6 +23,10 @@ gave seven cases (C1 to C7). The decode bench, the block netlist
 converter, the block measurement and the block flows were reviewed the
 same way once they first passed, with ngspice, OpenROAD, faulty netlists
 and patched copies of the code, and gave nine cases (D1 to D9).
+The plan of the macro (its structure, floorplan, timing views and
+budgets) was reviewed the same way once the leaves were signed off, with
+ngspice runs on a 64-row netlist of the extracted leaves with lumped wire
+capacitance, and gave five cases (M1 to M5).
 
 1. Findings
 ===========
@@ -422,3 +426,68 @@ not built yet, the work that will bring it is named.
      - low
      - DRC fill wires are patches with no length in both sections.
      - ``tests/test_blockstats.py``.
+   * - M1
+     - The ``arcs`` check re-simulates the 1,792 edges of the macro's 448
+       arcs on the whole extracted macro. One settled edge took 5 s to
+       24 s at ss and -40 C and 6 s to 8 s at tt, so the check would take
+       84 to 184 minutes on 2 cores and the characteriser's centre points
+       48 to 105, against the 60 minutes of CI.
+     - high
+     - The macro's Liberty is built and signed off whole by make targets
+       outside CI, with their run time and commit recorded. A 'tool:'
+       pending row holds the measured cost, and CI runs the smallest own
+       stand-in: OpenSTA and Yosys read the committed Liberty, and one arc
+       of each class is simulated again within 5% or 2 ps.
+     - Not built yet. It comes with the macro's timing views, whose
+       measured edge times, ``make macro-signoff`` last line and
+       stand-in tests cover it.
+   * - M2
+     - An 8-row stub of the macro (230 devices) costs 7 to 15 times less
+       per edge than the whole macro, because an edge costs in proportion
+       to the devices and not to the arcs, so scaling the stub by its arc
+       count understates the check 5 to 10 times.
+     - high
+     - The stub is dropped, and timing is measured on the whole extracted
+       macro.
+     - Not built yet. It comes with the macro's timing views.
+   * - M3
+     - On the template's 0.46 um grid the 20 vertical predecode and
+       enable lines need 20 sites (9.20 um), and with 71 rows the macro
+       is 1,555 um2, over the 1,524 um2 core of the routed block of the
+       same netlist.
+     - medium
+     - The lines run on met2 at the via-limited 0.34 um pitch (15 sites,
+       about 1,215 um2 at 74 rows), or on met2 and met3.
+     - Not built yet. It comes with the macro's layout, whose area figure
+       from ``signoff run signoff/decoder.toml`` covers it.
+   * - M4
+     - With gmin at 1e-18, ngspice's gmin and source stepping both fail on
+       the decoder over its extracted leaves (1,038 devices) at sf and fs
+       at -40 C. Its transient-op fallback left every wordline at 0.36 V
+       to 0.37 V at sf and 22 of them at 0.18 V to 0.43 V at fs. The
+       decode bench judged that point and reported 127 errors at sf (64
+       levels at 0 ns and 63 pulses in the first window) and 44 at fs,
+       while on the schematic the operating point converged. At
+       ss, -40 C and 0.35 V an operating point puts every wordline at
+       0.209 V while the circuit decodes.
+     - medium
+     - The decode bench holds its first state for one window before the
+       first judged state and judges nothing in that window, and its
+       report says whether the operating point came from the fallback.
+       The minimum-supply sweep settles such a point by a transient.
+     - ``test_wordlines_wrong_before_the_first_state_pass``,
+       ``test_wordlines_still_wrong_at_the_first_state_fail`` and
+       ``make decode-leaves CORNER="sf_n40C_0v50 fs_n40C_0v50"``, which
+       gives no error at either corner on the same netlist. The sweep's
+       test at ss, -40 C and 0.35 V comes with the minimum-supply sweep.
+   * - M5
+     - Each predecode line carries 21 fF to 33 fF (eight NOR3 inputs and
+       about 150 um of met2), past the NAND3's ``max_capacitance`` of
+       19.0 fF at ss, and its rise of 87 us to 132 us lies past the
+       NOR3's last slew point of 81 us.
+     - low
+     - Every internal net of the extracted macro stays within its
+       driver's ``max_capacitance`` at both corners, by a buffer or a
+       stronger predecoder drive, and the limit is never raised.
+     - Not built yet. It comes with the macro's layout, with a project
+       test that reads the extracted macro and the Liberty.

@@ -161,7 +161,13 @@ two judged states a wordline whose value does not change must stay
 within its band, so a row that pulses while it is not addressed fails,
 and one that changes must cross mid-supply exactly once. The window is
 100 times the corner's `settle_ns` of `char/corners.toml` (3 us at tt,
-300 us at ss), and the input ramps are the corner's Verilog slew.
+300 us at ss), and the input ramps are the corner's Verilog slew. The
+inputs hold the walk's first state for one window before it is first
+judged, and nothing is judged in that window, so that no figure depends
+on the initial operating point. With gmin at 1e-18 ngspice reaches that
+point on the extracted leaves at the -40 C skew corners only through its
+transient-op fallback, which leaves wordlines mid-supply (design review
+M4), and the bench's report says when it did.
 `signoff run signoff/decoder.toml` runs the bench on the schematic
 netlist at both corners until the macro's layout exists, and holds its
 error count at 0 and its combinations at 128. The table below gives the
@@ -190,6 +196,26 @@ shows.
 |----------------|-------:|------------------------------:|------------------------------:|
 | sf_n40C_0v50   |      0 |                       97.9 us |                       31.2 us |
 | fs_n40C_0v50   |      0 |                       31.4 us |                       61.2 us |
+
+`make decode-leaves` runs the bench on the decoder's schematic hierarchy
+with every leaf taken from its extracted netlist (1,038 devices, written
+by `python3 -m agate.macro.leaves` into `build/leaves/`), which stands in
+for the extracted macro until its layout exists. The table below gives
+its figures from `make decode-leaves CORNER="tt_025C_0v50 ss_n40C_0v50
+sf_n40C_0v50 fs_n40C_0v50"` at commit 8216102. At sf and fs ngspice
+reached the operating point only through its transient-op fallback. At
+86ff9b9, before the bench held its first state for a window, it reported
+127 errors at sf and 44 at fs on the same netlist.
+
+| corner         | errors | access (en_n to wl_n falling) | release (en_n to wl_n rising) |
+|----------------|-------:|------------------------------:|------------------------------:|
+| tt_025C_0v50   |      0 |                      841.1 ns |                      565.8 ns |
+| ss_n40C_0v50   |      0 |                       89.4 us |                       56.6 us |
+| sf_n40C_0v50   |      0 |                      121.7 us |                       35.8 us |
+| fs_n40C_0v50   |      0 |                       36.0 us |                       75.0 us |
+
+Every access and release is 14% to 24% slower than on the schematic,
+and ss again bounds neither the access at sf nor the release at fs.
 
 ## 5. Routed block
 
