@@ -41,9 +41,10 @@ def agate_text():
 
 def test_cell_counts(agate_text):
     cells = [cell for cell, _ in instances(agate_text).values()]
-    assert len(cells) == 155
+    # Each predecode line is driven through an inv_1 and an inv_4
+    assert len(cells) == 187
     assert {cell: cells.count(cell) for cell in set(cells)} == {
-        "agate_inv_1": 7, "agate_inv_4": 68, "agate_nand3_1": 16, "agate_nor3_1": 64}
+        "agate_inv_1": 7 + 16, "agate_inv_4": 68 + 16, "agate_nand3_1": 16, "agate_nor3_1": 64}
 
 
 def test_rows_take_their_predecode_and_enable_lines(agate_text):

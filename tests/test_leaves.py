@@ -25,8 +25,9 @@ def test_decoder_takes_every_leaf_from_its_extraction(tmp_path):
     text, devices = leaves.combine(SCHEMATIC, EXTRACTED)
 
     # Hand count: 64 rows of NOR3 (6) and INV x4 (8), two predecoders of
-    # three INV x1 (2) and eight NAND3 (6), one INV x1 and four INV x4
-    assert devices == 64 * (6 + 8) + 2 * (3 * 2 + 8 * 6) + 2 + 4 * 8 == 1038
+    # three INV x1 (2) and eight NAND3 (6) each with an INV x1 and an
+    # INV x4 after it, one INV x1 and four INV x4
+    assert devices == 64 * (6 + 8) + 2 * (3 * 2 + 8 * (6 + 2 + 8)) + 2 + 4 * 8 == 1198
 
     subcircuits = [line.split()[1] for line in text.splitlines()
                    if line.lower().startswith(".subckt")]
