@@ -17,6 +17,7 @@ PHYSICAL   := agate_tap_1 agate_fill_1 agate_fill_2 agate_fill_4
 CELLS      := $(LOGIC) $(PHYSICAL)
 DECODER    := agate_decoder_6to64
 SHEETS     := $(wildcard cells/$(DECODER)/*.sch cells/$(DECODER)/*.sym)
+GENERATOR  := $(wildcard agate/macro/layout.py agate/macro/__main__.py)
 
 # Signed-off corners, and any others of char/corners.toml on request
 SIGNED     := tt_025C_0v50 ss_n40C_0v50
@@ -40,12 +41,12 @@ CHARACTER  := agate/characterizer/characterize.py agate/characterizer/common.py 
 # Views
 # ==================================================================
 
-.PHONY: all schematics layouts lef extract liberty verilog views compare block compare-block \
-        decode decode-leaves signoff rules test check clean
+.PHONY: all schematics layouts lef extract macro liberty verilog views compare block compare-block \
+        decode decode-leaves decode-macro loads signoff rules test check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: schematics layouts lef extract
+all: schematics layouts lef extract macro
 
 schematics: $(SCHEMATICS) build/schematic/$(DECODER).spice
 layouts: $(GDS)
@@ -103,11 +104,38 @@ compare: $(KIT_CELLS:%=build/extracted/%.spice) agate/studies/compare.py $(CHARA
 
 # Only make views refreshes the committed views, so that signoff's
 # rebuilt check compares them with a separate build
-views: $(BUILT_LEF) $(LIBERTY) $(VERILOG)
-	@mkdir -p lib verilog
-	cp $(BUILT_LEF) lef/
+views: $(BUILT_LEF) $(LIBERTY) $(VERILOG) build/layout/$(DECODER).tcl build/lef/$(DECODER).lef
+	@mkdir -p lib verilog layout
+	cp $(BUILT_LEF) build/lef/$(DECODER).lef lef/
 	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
+	cp build/layout/$(DECODER).tcl layout/
+
+# ==================================================================
+# Decoder macro
+# ==================================================================
+
+# The generator writes the Tcl into build/; Magic runs the committed
+# copy in layout/, which the rebuilt check holds to the fresh one
+macro: build/layout/$(DECODER).tcl build/gds/$(DECODER).gds build/extracted/$(DECODER).spice
+
+build/layout/$(DECODER).tcl: $(GENERATOR) $(BUILT_LEF) $(GDS)
+	$(PYTHON) -m agate.macro --lef-dir build/lef --output $@
+
+build/gds/$(DECODER).gds build/lef/$(DECODER).lef &: layout/$(DECODER).tcl cells/agate_template.tcl $(GDS)
+	@mkdir -p build/mag build/gds build/lef
+	$(MAGIC) $< > build/mag/$(DECODER).magic.log 2>&1 < /dev/null || { cat build/mag/$(DECODER).magic.log; exit 1; }
+	@grep -q "^AGATE DRC 0$$" build/mag/$(DECODER).magic.log || { grep -A20 "^AGATE DRC" build/mag/$(DECODER).magic.log; exit 1; }
+
+build/extracted/$(DECODER).spice: build/gds/$(DECODER).gds build/schematic/$(DECODER).spice signoff/decoder.toml
+	@mkdir -p $(@D)
+	signoff extract signoff/decoder.toml $(DECODER) > build/extracted/$(DECODER).log 2>&1 \
+	    || { cat build/extracted/$(DECODER).log; exit 1; }
+
+# Every internal net against its driver's max_capacitance
+loads: build/extracted/$(DECODER).spice build/schematic/$(DECODER).spice
+	$(PYTHON) -m agate.macro.loads --schematic build/schematic/$(DECODER).spice \
+	    --extracted $< --liberty lib/agate_tt_025C_0v50.lib lib/agate_ss_n40C_0v50.lib
 
 # ==================================================================
 # Routed block
@@ -179,6 +207,10 @@ $(LEAVES): build/schematic/$(DECODER).spice $(EXTRACTED) agate/macro/leaves.py a
 decode-leaves: $(LEAVES) agate/macro/decode.py
 	$(PYTHON) -m agate.macro.decode --netlist $< --corner $(CORNER)
 
+# The extracted macro, as signoff simulates it
+decode-macro: build/extracted/$(DECODER).spice agate/macro/decode.py
+	$(PYTHON) -m agate.macro.decode --netlist $< --corner $(CORNER)
+
 # ==================================================================
 # Checks
 # ==================================================================
@@ -195,7 +227,7 @@ rules: layouts
 test:
 	$(PYTHON) -m pytest -q -rs tests
 
-check: signoff rules test
+check: signoff loads rules test
 
 clean:
 	rm -rf build
