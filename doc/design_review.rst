@@ -27,6 +27,15 @@ The plan of the macro (its structure, floorplan, timing views and
 budgets) was reviewed the same way once the leaves were signed off, with
 ngspice runs on a 64-row netlist of the extracted leaves with lumped wire
 capacitance, and gave five cases (M1 to M5).
+The macro's floorplan, wiring plan and generator interface were reviewed
+the same way before the layout existed, with Magic and KLayout runs on
+test patterns drawn at the plan's coordinates and a capacitance
+extraction of the lines, and gave eight cases (L1 to L8). That plan had
+two predecoder units a row under five rows of line drivers. The
+generator was written while the review ran, and the predecoder became
+one chain a row (NAND3, ``agate_inv_1``, ``agate_inv_4``) when two units
+a row could not be wired within the 20 tracks. Each case was then
+checked on the layout as built.
 
 1. Findings
 ===========
@@ -458,8 +467,14 @@ not built yet, the work that will bring it is named.
      - medium
      - The lines run on met2 at the via-limited 0.34 um pitch (15 sites,
        about 1,215 um2 at 74 rows), or on met2 and met3.
-     - Not built yet. It comes with the macro's layout, whose area figure
-       from ``signoff run signoff/decoder.toml`` covers it.
+     - The macro is drawn with its lines on met2 at 0.34 um and is
+       17 sites wide (the 20 lines and the two supply straps), 82 rows
+       high and 1,526.2 um2 inside its boundary. The routed block of the
+       same netlist, which now holds the line buffers of M5, has a core of
+       1,813.0 um2 (``make block``). ``signoff run signoff/decoder.toml``
+       gives 1,604.2 um2 for the layout's bounding box, which includes
+       the N-well and rails past the boundary. ``tests/test_macro_layout.py``
+       holds the pitch and the outline.
    * - M4
      - With gmin at 1e-18, ngspice's gmin and source stepping both fail on
        the decoder over its extracted leaves (1,038 devices) at sf and fs
@@ -489,5 +504,91 @@ not built yet, the work that will bring it is named.
      - Every internal net of the extracted macro stays within its
        driver's ``max_capacitance`` at both corners, by a buffer or a
        stronger predecoder drive, and the limit is never raised.
-     - Not built yet. It comes with the macro's layout, with a project
-       test that reads the extracted macro and the Liberty.
+     - ``make loads`` (``python3 -m agate.macro.loads``) and
+       ``test_extracted_macro_is_within_every_limit``, which read the
+       extracted macro and both Liberty files. See L1 for the loads as
+       extracted.
+   * - L1
+     - A pair of ``agate_inv_1`` does not buffer a predecode line enough.
+       Of the 36.6 fF to 43.7 fF of wire on each ``pa_n`` line, 31 fF to
+       37 fF couples to its two neighbours at 0.34 um, so ``pa_n[7]``
+       carries 51.0 fF to 53.1 fF at ss against the inverter's
+       ``max_capacitance`` of 48 fF. Neighbouring lines switch in opposite
+       directions when the address steps by one.
+     - high
+     - Each line is driven through an ``agate_inv_1`` and an
+       ``agate_inv_4`` (192 fF), and the load check counts every coupling
+       capacitor in full. As built the lines carry 31 fF to 62 fF.
+     - ``make loads`` and ``test_extracted_macro_is_within_every_limit``
+   * - L2
+     - With 15 rows below the array, array row 0 is flipped, with VPWR at
+       its bottom. A latch array whose first row is unflipped, as
+       OpenROAD starts a core, would put its VGND rail against the
+       macro's VPWR rail at the shared edge.
+     - medium
+     - 18 rows lie below the array, so array row 0 is unflipped with VGND
+       at its bottom, like a core's first row. The README gives the
+       parity and each wordline's track.
+     - ``test_array_starts_with_an_unflipped_row``,
+       ``test_wordline_pins_leave_their_own_rows``
+   * - L3
+     - The plan set no fixed boundary for the macro, so Magic's LEF would
+       take the N-well and rails past the edges (8.20 um wide, off the
+       site grid). The leaves' ``agate::finish`` drops LU.2, LU.3 and
+       nwell.4 from its DRC count and writes a site and symmetry.
+     - medium
+     - ``agate::finish_block`` sets ``FIXED_BBOX`` to the rows' boundary,
+       writes CLASS BLOCK with no site, and counts every Magic rule. The
+       make rule fails unless that count is 0.
+     - ``signoff`` ``lef`` on the macro (SIZE 7.82 by 195.16 um); the
+       ``AGATE DRC 0`` line of ``make macro``
+   * - L4
+     - In the 8 array rows on ``pa_n[1]`` the A input's via pad and its
+       jog leave a notch 0.10 um wide on one net, which Magic and KLayout
+       both flag as met1.2.
+     - low
+     - Wires overlap by half their width at every bend, a via near its
+       contact shares one rectangle with it, and any gap under 0.14 um
+       between two pieces of one net is filled.
+     - ``signoff`` ``drc`` on the macro (Magic and the kit's deck);
+       ``test_notches_are_filled``
+   * - L5
+     - The planned bar of ``en`` puts four via1 on adjacent tracks at one
+       height, whose met2 pads are 0.08 um apart and whose met1 pads leave
+       0.02 um notches.
+     - low
+     - As built ``en`` takes two adjacent tracks, and the gaps between
+       the pieces of one net are filled as in L4.
+     - ``signoff`` ``drc`` on the macro
+   * - L6
+     - The generator's own check compares only shapes of different nets,
+       so it passes L4 and L5. An mcon at the 1.19 um crossing of a NAND3
+       input grows the li to 0.12 um from the Y li, and a lone mcon pad is
+       under the met1 minimum area.
+     - low
+     - Every contact is placed wholly inside its pin's li, every contact
+       is joined by a run or a via pad, and the generated script runs
+       Magic's full DRC, whose count must be 0. The generator's own check
+       stays a quick filter for different nets.
+     - ``signoff`` ``drc`` on the macro; the ``AGATE DRC 0`` line of
+       ``make macro``
+   * - L7
+     - Two line drivers on adjacent tracks can never share a driver row,
+       because their four vias need a span of 1.38 um in y and only
+       1.36 um fits between the rails.
+     - low
+     - There are no driver rows as built. The generator keeps the met2
+       pads of different nets on adjacent tracks 0.46 um apart in y in
+       every row, and orders two nets that share a track.
+     - ``test_generated_layout_is_clean_by_its_own_check``; ``signoff``
+       ``drc`` on the macro
+   * - L8
+     - The array rows contact the NOR3 pins at fixed points, so nothing
+       fails when a leaf's pin moves. A folder option of the generator
+       either enters the committed Tcl or is checked but never used.
+     - low
+     - A fixed contact that does not lie on its pin is an error. The Tcl
+       names no option of the generator, and leaf layouts are always read
+       from ``build/mag``.
+     - ``test_moved_leaf_pin_fails``, ``test_leaf_of_wrong_height_fails``,
+       ``test_leaf_of_part_site_width_fails``; ``signoff`` ``rebuilt``

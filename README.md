@@ -34,7 +34,7 @@ static levels at the skew corners, a rise of at most 25 us into four
 choice. The NOR3 is four sites wide with one pull-up stack. The NAND3
 stays at five sites, one more than the kit's, because pull-ups short
 enough for four sites cannot hold its low level at fs and 125 C. The
-decoder's layout and views, its dual-port variant, the other leaves
+decoder's Liberty and Verilog timing views, its dual-port variant, the other leaves
 (NAND2, NOR2, AOI21, OAI21, AOI22 and OAI22), the datasheets and the
 minimum-supply, stack and energy studies are not built yet. Each of them
 is a row of the pending list, `signoff/pending`.
@@ -134,17 +134,109 @@ asserted, and none while it is negated. Its ports are listed below.
 | `VPWR`       | supply    | 0.5 V                                             |
 | `VGND`       | supply    | ground                                            |
 
+### 4.1 Schematic
+
 The schematic is an xschem hierarchy in `cells/agate_decoder_6to64/`. The
-top sheet holds two 3-to-8 predecoders (`agate_predecoder_3to8`, three
-`agate_inv_1` and eight `agate_nand3_1` each), the enable buffer (one
+top sheet holds two 3-to-8 predecoders, the enable buffer (one
 `agate_inv_1` and four `agate_inv_4`, each driving 16 rows) and the
 64 rows (`agate_decoder_row`, an `agate_nor3_1` and an `agate_inv_4`) as
-the instance array `xrow[63:0]`. Row k takes `pa_n[k % 8]`, `pb_n[k / 8]`
-and `row_en_n[k / 16]` through bus notation, with the enable on the NOR3
-input next to the output because it arrives last. The sheets are written
-apart from any layout, and the behavioural Verilog model
-`cells/agate_decoder_6to64/agate_decoder_6to64.v` states the function
-above.
+the instance array `xrow[63:0]`. Each predecoder
+(`agate_predecoder_3to8`) holds three `agate_inv_1` for the complements
+and eight `agate_nand3_1`, and each NAND3 drives its line through an
+`agate_inv_1` and an `agate_inv_4`, because a line with its eight NOR3
+inputs carries up to 62 fF as extracted (section 4.3). Row k takes
+`pa_n[k % 8]`, `pb_n[k / 8]` and `row_en_n[k / 16]` through bus
+notation, with the enable on the NOR3 input next to the output because it
+arrives last. The sheets are written apart from any layout, and the
+behavioural Verilog model `cells/agate_decoder_6to64/agate_decoder_6to64.v`
+states the function above.
+
+### 4.2 Layout
+
+`python3 -m agate.macro` writes the macro's layout as Magic Tcl into
+`build/layout/agate_decoder_6to64.tcl`, and the committed copy in
+`layout/` is the one that Magic runs. The script places the leaves' own
+layouts by instance and draws the wiring and pins with the template's
+procedures, then runs Magic's DRC in its full style, latch-up rules
+included, and writes the macro's `.mag`, GDS and LEF. The generator reads
+the leaves' LEF for their sizes and pins, chooses the met1 track of every
+stub by a short search per row, and refuses any two shapes of different
+nets on met1 or met2 closer than 0.14 um before Magic runs. The address
+width is its parameter (`--address-bits`). It draws 6 bits and refuses any
+other width, because the 7-bit decoder needs a predecoder of its own.
+
+Every row is one template row that starts with `agate_tap_1`, and rows are
+flipped alternately so that they share rails. The rows are listed below
+from the bottom.
+
+| rows  | contents                                                                 |
+|-------|--------------------------------------------------------------------------|
+| 0-15  | one predecoder chain each: NAND3, `agate_inv_1`, `agate_inv_4`, joined in li1, and a slot of three sites for an address inverter or the enable inverter |
+| 16-17 | the four `agate_inv_4` of the enable buffer, three and one             |
+| 18-81 | array row k = row - 18: tap, NOR3 mirrored, `agate_inv_4`, fill        |
+
+Group a fills rows 0 to 7 and group b rows 8 to 15, each from its unit 7
+down, so that every complement is made in a slot below its first use. In
+an array row the NOR3's Y meets the `agate_inv_4`'s A in li1, and the three
+inputs and the wordline each take their own met1 track.
+
+The 20 predecode and enable lines run on met2 at the via-limited pitch of
+0.34 um, from x = 0.68 um to 7.14 um. The address and complement columns
+of the predecoder share those tracks below the rows where the lines
+begin, and at most 20 nets cross any row. Supply straps of met2, 0.26 um
+wide, run the full height at both sides, VGND on the left and VPWR on the
+right, with a via on every rail of their own net. The pins are listed
+below.
+
+| pin          | layer | place                                                  |
+|--------------|-------|--------------------------------------------------------|
+| `addr[5:0]`  | met2  | bottom edge, on its column                             |
+| `en_n`       | met1  | right edge of row 6                                    |
+| `wl_n[k]`    | met1  | right edge, inside array row k on the 1.53 um track (0.85 um when flipped) |
+| `VPWR`, `VGND` | met2 | the two straps, with the met1 rails                   |
+
+The macro is 17 sites wide, the 20 lines and the two straps, and 82 rows
+high. Its size is compared below with the routed blocks of the same
+netlist (section 5). The LEF size is the boundary of the placement rows,
+like a block's core, and `signoff run signoff/decoder.toml` gives the
+layout's bounding box, which also holds the N-well and rails that reach
+0.19 um and 0.24 um past the boundary.
+
+| figure                                  | width, um | height, um | area, um2 |
+|-----------------------------------------|----------:|-----------:|----------:|
+| macro, LEF size                         |      7.82 |     195.16 |    1526.2 |
+| macro, layout (`signoff` `area_um2`)    |      8.20 |     195.64 |    1604.2 |
+| agate block, core                       |     42.32 |      42.84 |    1813.0 |
+| hd block, core                          |     46.46 |      43.52 |    2021.9 |
+
+The macro is 16% smaller than the agate block and 25% smaller than the hd
+block. It misses the 1,524 um2 that the plan set from the block of the
+netlist without line buffers by 2.2 um2. Sixteen chains of 13 sites leave
+no gap of five sites for the fourth enable driver, which takes a row of
+its own.
+
+### 4.3 Line loads
+
+Every net inside the extracted macro is held to its driver's
+`max_capacitance` in the committed Liberty at both corners by
+`make loads` (`python3 -m agate.macro.loads`). The load of a net is the sum
+of every extracted capacitor on it, coupling included, plus the Liberty
+capacitance of the inputs it drives. The table below gives the tightest
+nets from `make loads`.
+
+| net            | driver        | load at tt, fF | limit, fF |
+|----------------|---------------|---------------:|----------:|
+| `row_en_n[3]`  | `agate_inv_4` |           69.2 |     192.0 |
+| `pa_n[6]`      | `agate_inv_4` |           61.7 |     192.0 |
+| `en`           | `agate_inv_1` |           34.2 |      48.0 |
+| `xrow[k]_sel`  | `agate_nor3_1`|            7.1 |      23.5 |
+
+A predecode line that runs the full height couples about 18 fF to each
+neighbour at 0.34 um, so the lines carry 31 fF to 62 fF in all. The
+longest are past `agate_inv_1`'s limit of 48 fF as well as the NAND3's,
+which is why each line has an `agate_inv_4`.
+
+### 4.4 Decode bench
 
 `addr` must be stable from before `en_n` falls until after it rises. The
 decode bench (`python3 -m agate.macro.decode`) checks the function on any
@@ -168,54 +260,65 @@ on the initial operating point. With gmin at 1e-18 ngspice reaches that
 point on the extracted leaves at the -40 C skew corners only through its
 transient-op fallback, which leaves wordlines mid-supply (design review
 M4), and the bench's report says when it did.
-`signoff run signoff/decoder.toml` runs the bench on the schematic
-netlist at both corners until the macro's layout exists, and holds its
-error count at 0 and its combinations at 128. The table below gives the
-bench's figures from `python3 -m agate.macro.decode --netlist
-build/schematic/agate_decoder_6to64.spice --corner tt_025C_0v50
-ss_n40C_0v50`.
+`signoff run signoff/decoder.toml` runs the bench on the extracted
+macro at both corners, and holds its error count at 0 and its
+combinations at 128. The table below gives the bench's figures on the
+extracted macro from `make decode-macro CORNER="tt_025C_0v50 ss_n40C_0v50"`
+beside those on the schematic from `make decode` with the same corners,
+both at the commit that brought the layout, and the schematic's figures
+before the line buffers (at 6953b4f).
 
-| corner         | errors | access (en_n to wl_n falling) | release (en_n to wl_n rising) |
-|----------------|-------:|------------------------------:|------------------------------:|
-| tt_025C_0v50   |      0 |                      696.2 ns |                      473.4 ns |
-| ss_n40C_0v50   |      0 |                       73.1 us |                       46.9 us |
+| corner         | netlist             | errors | access (en_n to wl_n falling) | release (en_n to wl_n rising) |
+|----------------|---------------------|-------:|------------------------------:|------------------------------:|
+| tt_025C_0v50   | extracted macro     |      0 |                       1164 ns |                      878.3 ns |
+| tt_025C_0v50   | schematic           |      0 |                      695.8 ns |                      473.4 ns |
+| tt_025C_0v50   | schematic, 6953b4f  |      0 |                      696.2 ns |                      473.4 ns |
+| ss_n40C_0v50   | extracted macro     |      0 |                      124.5 us |                       89.6 us |
+| ss_n40C_0v50   | schematic           |      0 |                       73.0 us |                       46.9 us |
+| ss_n40C_0v50   | schematic, 6953b4f  |      0 |                       73.1 us |                       46.9 us |
 
 The access delay is the slowest over all 64 addresses, from 50% of `en_n`
-to 50% of the wordline. With the address moving at the same time as
-`en_n` falls (`--setup-ns 0 --addresses 5,6,4,5,7,8,0,63`), no row
-pulsed on the schematic at either corner in the eight address changes of
-that walk. A row does pulse when the address moves 900 ns after `en_n`
+to 50% of the wordline. On the extracted macro the slowest access is the
+enable path to row 33 at both corners. The enable inverter drives 34 fF,
+four `agate_inv_4` inputs and the climb of `en` to the enable rows, and
+`row_en_n[2]` carries 65 fF of line and NOR3 inputs.
+
+With the address moving at the same time as `en_n` falls
+(`--setup-ns 0 --addresses 5,6,4,5,7,8,0,63`), no row pulsed on the
+extracted macro at either corner in the eight address changes of that
+walk (`python3 -m agate.macro.decode --netlist
+build/extracted/agate_decoder_6to64.spice --corner tt_025C_0v50
+ss_n40C_0v50 --setup-ns 0 --addresses 5,6,4,5,7,8,0,63`, 25 states, 0
+errors). A row does pulse when the address moves 900 ns after `en_n`
 falls at tt, and the bench fails it (`tests/test_decode.py`).
 
-`make decode CORNER="sf_n40C_0v50 fs_n40C_0v50"` runs the same bench on
-the schematic at the two skew corners, which are not signed off. Both
-decode with no error, and neither is bounded by ss, as the table below
-shows.
+`make decode-macro CORNER="sf_n40C_0v50 fs_n40C_0v50"` runs the same
+bench on the extracted macro at the two skew corners, which are not
+signed off, and `make decode` does so on the schematic. The table below
+gives both, the schematic's figures from 6953b4f.
 
-| corner         | errors | access (en_n to wl_n falling) | release (en_n to wl_n rising) |
-|----------------|-------:|------------------------------:|------------------------------:|
-| sf_n40C_0v50   |      0 |                       97.9 us |                       31.2 us |
-| fs_n40C_0v50   |      0 |                       31.4 us |                       61.2 us |
+| corner         | netlist             | errors | access (en_n to wl_n falling) | release (en_n to wl_n rising) |
+|----------------|---------------------|-------:|------------------------------:|------------------------------:|
+| sf_n40C_0v50   | extracted macro     |      0 |                      162.7 us |                       60.2 us |
+| sf_n40C_0v50   | schematic, 6953b4f  |      0 |                       97.9 us |                       31.2 us |
+| fs_n40C_0v50   | extracted macro     |      0 |                       59.9 us |                      112.4 us |
+| fs_n40C_0v50   | schematic, 6953b4f  |      0 |                       31.4 us |                       61.2 us |
+
+Both decode with no error on the extracted macro. At both skew corners
+ngspice reached its operating point only through the transient-op
+fallback, which the first held window absorbs (design review M4). The ss
+figures bound neither corner: the access at sf is 31% slower than at ss
+and the release at fs 25% slower.
 
 `make decode-leaves` runs the bench on the decoder's schematic hierarchy
-with every leaf taken from its extracted netlist (1,038 devices, written
-by `python3 -m agate.macro.leaves` into `build/leaves/`), which stands in
-for the extracted macro until its layout exists. The table below gives
-its figures from `make decode-leaves CORNER="tt_025C_0v50 ss_n40C_0v50
-sf_n40C_0v50 fs_n40C_0v50"` at commit 8216102. At sf and fs ngspice
-reached the operating point only through its transient-op fallback. At
-86ff9b9, before the bench held its first state for a window, it reported
-127 errors at sf and 44 at fs on the same netlist.
-
-| corner         | errors | access (en_n to wl_n falling) | release (en_n to wl_n rising) |
-|----------------|-------:|------------------------------:|------------------------------:|
-| tt_025C_0v50   |      0 |                      841.1 ns |                      565.8 ns |
-| ss_n40C_0v50   |      0 |                       89.4 us |                       56.6 us |
-| sf_n40C_0v50   |      0 |                      121.7 us |                       35.8 us |
-| fs_n40C_0v50   |      0 |                       36.0 us |                       75.0 us |
-
-Every access and release is 14% to 24% slower than on the schematic,
-and ss again bounds neither the access at sf nor the release at fs.
+with every leaf taken from its extracted netlist (written by
+`python3 -m agate.macro.leaves` into `build/leaves/`). Before the macro's
+layout existed it stood in for the extracted macro. At commit 8216102,
+before the line buffers, it gave access and release of 841.1 ns and
+565.8 ns at tt, 89.4 us and 56.6 us at ss, 121.7 us and 35.8 us at sf,
+and 36.0 us and 75.0 us at fs, with no error. At 86ff9b9, before the
+bench held its first state for a window, it reported 127 errors at sf and
+44 at fs on the same netlist.
 
 ## 5. Routed block
 
@@ -224,7 +327,7 @@ from the xschem netlist by `python3 -m agate.macro.block` with one instance of
 every row cell that the decoder does not use (none at present). OpenROAD
 places and routes it with `flow/agate_block.tcl` on a core of whole rows
 and sites, sized from the linked logic cells' area for 50% utilisation
-and as near square as the rows allow (16 rows of 87 sites at present),
+and as near square as the rows allow (18 rows of 92 sites at present),
 with a margin of 6 sites and 1 row on each side. `agate_tap_1` serves as
 both endcap and tap (`tapcell -distance 14`), and the grid has met1
 rails, met4 straps 1.6 um wide every 13.8 um for each supply, and signal
@@ -235,7 +338,7 @@ sign-off's `routed` check runs DRC and LVS on it.
 The same netlist in the hd cells of the same functions goes through the
 stock sky130hd platform of OpenROAD-flow-scripts (`flow/hd/`), with
 synthesis skipped and every repair step that has a switch turned off.
-Its core is given as a box (15 rows of 91 unithd sites) worked out in
+Its core is given as a box (16 rows of 101 unithd sites) worked out in
 the same way from the hd cells' area, because the platform's utilisation
 option moves the core onto the site grid and loses part of a row.
 `make compare-block` runs it and writes `doc/block_comparison.rst`, from
@@ -244,13 +347,13 @@ utilisations (logic cell area over core area) differ by more than 0.01.
 
 | figure                    |  agate |     hd |
 |---------------------------|-------:|-------:|
-| core area, um2            | 1524.0 | 1707.9 |
-| logic cell area, um2      |  763.1 |  852.1 |
-| utilisation               |  0.501 |  0.499 |
-| signal wire length, um    | 2207.3 | 2150.8 |
+| core area, um2            | 1813.0 | 2021.9 |
+| logic cell area, um2      |  903.2 | 1012.2 |
+| utilisation               |  0.498 |  0.501 |
+| signal wire length, um    | 2428.9 | 2365.5 |
 
-At equal utilisation the agate block's core is 11% smaller than the hd
-block's and its cells 10% smaller, while its signal wire is 3% longer,
+At equal utilisation the agate block's core is 10% smaller than the hd
+block's and its cells 11% smaller, while its signal wire is 3% longer,
 with more on met2 and met3 and less on met1.
 
 ## 6. Repository layout
@@ -261,7 +364,8 @@ The sources and committed views are placed as follows.
 |------------------------|------------------------------------------------------------|
 | `cells/<cell>/`        | sheets, symbols and layout script of a leaf or the decoder |
 | `agate/characterizer/` | characteriser, SPICE helpers, Liberty and Verilog writers  |
-| `agate/macro/`         | decode bench, block netlist and block measurement          |
+| `agate/macro/`         | layout generator, decode bench, line loads, block netlist and block measurement |
+| `layout/`              | the macro's generated layout Tcl                           |
 | `agate/verify/`        | the project's `levels` and licon.9 checks                  |
 | `agate/studies/`       | hd comparison                                              |
 | `char/`                | corner table, cell functions and index grids               |
@@ -322,10 +426,12 @@ make          # builds the schematics, layouts, LEF and extracted netlists into 
 make check    # characterisation, routed block, sign-off, then the Python tests
 ```
 
-`make -j$(nproc)` builds the cells in parallel. `make check` runs
+`make -j$(nproc)` builds the cells in parallel. `make` also generates the
+macro's layout Tcl, runs Magic on the committed copy in `layout/` and
+extracts the macro (`make macro`). `make check` runs
 `make liberty verilog` first, which characterises both signed-off corners
 and writes the Verilog models into `build/`, and then `make block`. The committed views in
-`lef/`, `lib/` and `verilog/` change only through `make views`, which
+`lef/`, `lib/`, `verilog/` and `layout/` change only through `make views`, which
 copies the built ones over them, so that the sign-off's `rebuilt` check
 compares the committed files with a separate build. `make compare`
 writes the hd comparison. `make compare-block` runs the same block
@@ -372,7 +478,12 @@ neither the kit's KLayout deck nor Magic's rules check it against the
 implant that mask hints draw.
 
 `make check` also runs `signoff run signoff/decoder.toml`, which holds
-the decoder. Its layout does not exist yet, so every check that needs one
-is a pending row and the run ends with `SIGNOFF OPEN`, while the decode
-row is judged on the schematic netlist (its item `decode/schematic`),
-which no row covers.
+the decoder's layout (DRC, LVS, extraction, LEF, originality and the
+committed Tcl and LEF against fresh ones), the `logic` check of its
+extracted netlist at both corners and the decode bench on it. The
+configuration sets the logic check's time a vector to 300 us, because
+the macro has no Liberty there and the slowest access at ss is 124.5 us.
+Its planted fault `decoder_wrong_group` (`tests/faults/`) wires row 21's
+NOR3 to `pb_n[5]` in a copy of the generator, and `lvs` of the macro must
+fail on it. `make loads` then holds every internal net of the extracted
+macro to its driver's `max_capacitance` (section 4.3).
