@@ -153,6 +153,24 @@ proc agate::supplies {first} {
 # Output
 # ==================================================================
 
+# Count and print Magic's DRC errors, apart from the rules named by
+# the pattern skip, as AGATE DRC lines that make reads
+proc agate::report_drc {{skip ""}} {
+    set count 0
+    foreach {why boxes} [drc listall why] {
+        if {$skip ne "" && [regexp "\\(($skip)\\)" $why]} { continue }
+        incr count [llength $boxes]
+        set places {}
+        foreach b [lrange $boxes 0 3] {
+            set um {}
+            foreach v $b { lappend um [format %.3f [expr {$v / 200.0}]] }
+            lappend places "($um)"
+        }
+        puts "AGATE DRC ERROR $why [llength $boxes] [join $places { }]"
+    }
+    puts "AGATE DRC $count"
+}
+
 # DRC in Magic's full style, then .mag, GDS and LEF under build/
 proc agate::finish {{lefclass CORE}} {
     variable cell
@@ -164,19 +182,7 @@ proc agate::finish {{lefclass CORE}} {
 
     # Well-tap and latch-up rules need taps beside the cell, so they
     # are left to the sign-off run, which places every cell between taps
-    set count 0
-    foreach {why boxes} [drc listall why] {
-        if {[regexp {\((nwell\.4|LU\.2|LU\.3)\)} $why]} { continue }
-        incr count [llength $boxes]
-        set places {}
-        foreach b [lrange $boxes 0 3] {
-            set um {}
-            foreach v $b { lappend um [format %.3f [expr {$v / 200.0}]] }
-            lappend places "($um)"
-        }
-        puts "AGATE DRC ERROR $why [llength $boxes] [join $places { }]"
-    }
-    puts "AGATE DRC $count"
+    agate::report_drc {nwell\.4|LU\.2|LU\.3}
 
     property LEFclass    $lefclass
     property LEFsite     agate_site
@@ -228,18 +234,7 @@ proc agate::finish_block {width height} {
     drc check
     drc catchup
 
-    set count 0
-    foreach {why boxes} [drc listall why] {
-        incr count [llength $boxes]
-        set places {}
-        foreach b [lrange $boxes 0 3] {
-            set um {}
-            foreach v $b { lappend um [format %.3f [expr {$v / 200.0}]] }
-            lappend places "($um)"
-        }
-        puts "AGATE DRC ERROR $why [llength $boxes] [join $places { }]"
-    }
-    puts "AGATE DRC $count"
+    agate::report_drc
 
     property LEFclass BLOCK
     gds write build/gds/$cell.gds

@@ -13,6 +13,7 @@ import textwrap
 from agate.characterizer import liberty, spice
 from agate.characterizer.common import CharError
 from agate.macro.block import BlockError, natural, read_netlist
+from agate.macro.blockstats import table
 from agate.macro.leaves import LeafError, instance_counts, leaves_of
 
 # ==================================================================
@@ -391,18 +392,6 @@ def check(schematic, extracted, liberties, top=TOP):
 
 def paragraph(*sentences):
     return textwrap.fill(" ".join(sentences), width=78).splitlines() + [""]
-
-
-def table(rows, align):
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(row):
-        cells = [text.rjust(width) if side == "r" else text.ljust(width)
-                 for text, width, side in zip(row, widths, align)]
-        return "  ".join(cells).rstrip()
-
-    return [rule, line(rows[0]), rule] + [line(row) for row in rows[1:]] + [rule, ""]
 
 
 def receivers(pins):
