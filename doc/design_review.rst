@@ -35,7 +35,11 @@ two predecoder units a row under five rows of line drivers. The
 generator was written while the review ran, and the predecoder became
 one chain a row (NAND3, ``agate_inv_1``, ``agate_inv_4``) when two units
 a row could not be wired within the 20 tracks. Each case was then
-checked on the layout as built.
+checked on the layout as built. The layout as built was reviewed once
+more, with OpenROAD placing it beside stand-in latch rows, the kit's
+KLayout deck on the macro abutted by leaves on every side, ngspice runs
+of the coupled lines and patched copies of the generator, and gave five
+cases (L9 to L13).
 
 1. Findings
 ===========
@@ -592,3 +596,55 @@ not built yet, the work that will bring it is named.
        from ``build/mag``.
      - ``test_moved_leaf_pin_fails``, ``test_leaf_of_wrong_height_fails``,
        ``test_leaf_of_part_site_width_fails``; ``signoff`` ``rebuilt``
+   * - L9
+     - The macro's GDS had none of the template's full-width LVTN, NSDM
+       and PSDM strips, because Magic saves mask hints empty in a .mag
+       and the macro loads its leaves from ``build/mag``. With an endcap
+       tap at the right edge the kit's deck gave 13 lvtn.2 and 13 nsdm.1
+       errors in the rows with a three-site slot, and more with leaves
+       below. Magic found none, and the macro alone is clean.
+     - high
+     - The generated script loads each leaf and sets its mask hints
+       again (``agate::leaf``) before placing it. The leaves' own
+       scripts set them through the same procedure, and their GDS is
+       unchanged.
+     - ``signoff`` ``drc`` on the macro; the reviewer's abutted runs were
+       not repeated on the fixed layout
+   * - L10
+     - The supply straps were 0.26 um wide, and the kit needs 0.28 um of
+       met2 under a via2, so ``pdngen`` could not drop 41 vias from met3
+       stripes onto the macro and ``check_power_grid`` failed for both
+       supplies.
+     - high
+     - Both straps are 0.28 um wide, widened outward, so their spacing
+       to the outer lines is unchanged. The met1 rails stay out of the
+       supply pins, because a latch array in the same template joins
+       them by abutment.
+     - ``signoff`` ``lef`` and ``drc`` on the macro;
+       ``test_lines_keep_the_via_limited_pitch``
+   * - L11
+     - The generator accepts pieces of one net that Magic and KLayout
+       reject: two pads 0.065 by 0.060 um apart on a diagonal, and a
+       filler that leaves a 0.075 um neck.
+     - low
+     - None in the generator. Pieces of one net can be closer than the
+       space wherever a third piece joins them, so only the merged
+       shapes can be judged, and Magic's full DRC judges them in the
+       generated script. ``make`` fails unless its count is 0.
+     - the ``AGATE DRC 0`` line of ``make macro``; ``signoff`` ``drc``
+   * - L12
+     - The NOR3's met1 strap and the li1 joins in the chains and rows
+       were fixed numbers, so a leaf whose Y pin moved or narrowed left
+       a join open with no error, and a LEF cut off partway was read.
+     - low
+     - The strap is read from the NOR3's LEF, every li1 join must touch
+       both pins that it joins, and a LEF whose MACRO has no END is an
+       error.
+     - ``test_moved_leaf_pin_fails``, ``test_join_that_misses_its_pin_fails``,
+       ``test_cut_leaf_lef_fails``
+   * - L13
+     - Nothing states that the macro sits with its bottom on a VGND
+       rail. Placed one row up, every rail it abuts shorts VGND to VPWR.
+     - low
+     - The README gives the orientation and each wordline's height.
+     - ``test_array_starts_with_an_unflipped_row``

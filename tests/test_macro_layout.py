@@ -258,3 +258,19 @@ def test_row_search_stops_at_its_limit(monkeypatch, rows):
     monkeypatch.setattr(layout, "SEARCH_LIMIT", 3)
     with pytest.raises(LayoutError, match="no met1 assignment found in 3 choices"):
         layout.wire(rows)
+
+
+def test_join_that_misses_its_pin_fails(tmp_path):
+    for path in LEF.glob("agate_*.lef"):
+        shutil.copy(path, tmp_path)
+    shutil.copy(CASES / "agate_inv_1.lef", tmp_path / "agate_inv_1.lef")
+    narrowed = layout.read_leaves(tmp_path, MAG)
+    with pytest.raises(LayoutError, match=r"li1 join of xpa_sel\[7\] misses agate_inv_1 pin Y"):
+        layout.floorplan(narrowed, 6)
+
+
+def test_cut_leaf_lef_fails(tmp_path):
+    text = (LEF / "agate_nand3_1.lef").read_text()
+    (tmp_path / "agate_nand3_1.lef").write_text(text[:text.index("END agate_nand3_1")])
+    with pytest.raises(LayoutError, match="MACRO agate_nand3_1 has no END"):
+        layout.read_lef(tmp_path / "agate_nand3_1.lef")

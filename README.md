@@ -195,6 +195,13 @@ below.
 | `wl_n[k]`    | met1  | right edge, inside array row k on the 1.53 um track (0.85 um when flipped) |
 | `VPWR`, `VGND` | met2 | the two straps, with the met1 rails                   |
 
+The macro's bottom edge is a VGND rail and array row k is row 18 + k,
+so array row 0 is unflipped and `wl_n[k]` lies at y = 42.84 + 2.38 k
++ 1.53 um for even k and 42.84 + 2.38 k + 0.85 um for odd k. A latch
+array in the same template abuts it at the right edge row for row when
+its first row is unflipped and at the same height, and the macro must
+not be placed one row off, which would short the rails.
+
 The macro is 17 sites wide, the 20 lines and the two straps, and 82 rows
 high. Its size is compared below with the routed blocks of the same
 netlist (section 5). The LEF size is the boundary of the placement rows,
