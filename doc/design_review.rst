@@ -608,8 +608,11 @@ not built yet, the work that will bring it is named.
        again (``agate::leaf``) before placing it. The leaves' own
        scripts set them through the same procedure, and their GDS is
        unchanged.
-     - ``signoff`` ``drc`` on the macro; the reviewer's abutted runs were
-       not repeated on the fixed layout
+     - ``signoff`` ``drc`` on the macro. The reviewer's ring of leaves
+       around the macro, run again on the fixed GDS with the kit's
+       KLayout deck, gave no marker at the macro's edges (35 before), and
+       its two nwell.2a markers lie between the ring's own cells. The
+       ring is a probe, not a test of the project.
    * - L10
      - The supply straps were 0.26 um wide, and the kit needs 0.28 um of
        met2 under a via2, so ``pdngen`` could not drop 41 vias from met3
