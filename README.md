@@ -488,8 +488,12 @@ implant that mask hints draw.
 the decoder's layout (DRC, LVS, extraction, LEF, originality and the
 committed Tcl and LEF against fresh ones), the `logic` check of its
 extracted netlist at both corners and the decode bench on it. The
-configuration sets the logic check's time a vector to 300 us, because
-the macro has no Liberty there and the slowest access at ss is 124.5 us.
+configuration sets the logic check's time a vector to 300 us, the decode
+bench's window at ss, because the macro has no Liberty there and the
+slowest access at ss is 124.5 us. It also gives the check its vectors:
+the 64 addresses in Gray order with `en_n` low and then with `en_n`
+high, which is every input vector once. The check's own sample of 300
+steps never selected 13 of the wordlines, which it cannot then judge.
 Its planted fault `decoder_wrong_group` (`tests/faults/`) wires row 21's
 NOR3 to `pb_n[5]` in a copy of the generator, and `lvs` of the macro must
 fail on it. `make loads` then holds every internal net of the extracted
