@@ -271,9 +271,9 @@ M4), and the bench's report says when it did.
 macro at both corners, and holds its error count at 0 and its
 combinations at 128. The table below gives the bench's figures on the
 extracted macro from `make decode-macro CORNER="tt_025C_0v50 ss_n40C_0v50"`
-beside those on the schematic from `make decode` with the same corners,
-both at the commit that brought the layout, and the schematic's figures
-before the line buffers (at 6953b4f).
+on the layout as first committed (71cce9a), beside those on the
+schematic from `make decode` with the same corners and the schematic's
+figures before the line buffers (at 6953b4f).
 
 | corner         | netlist             | errors | access (en_n to wl_n falling) | release (en_n to wl_n rising) |
 |----------------|---------------------|-------:|------------------------------:|------------------------------:|
