@@ -594,7 +594,7 @@ def track_order(rows):
     order = {}
     for (x, net), span in sorted(spans.items(), key=lambda item: (item[0][0], item[1])):
         order.setdefault(x, []).append(net)
-    return order, spans
+    return order
 
 
 def order_rule(row, order):
@@ -634,7 +634,7 @@ def to_absolute(row, shape):
 
 
 def wire(rows):
-    order, spans = track_order(rows)
+    order = track_order(rows)
     shapes = []
     vias = {}
     for row in rows:
@@ -683,7 +683,6 @@ def fill_notches(shapes):
             if shape.layer == layer:
                 by_net.setdefault(shape.net, []).append(shape)
         for net, pieces in by_net.items():
-            pieces.sort(key=lambda shape: shape.y1)
             for first, second in itertools.combinations(pieces, 2):
                 low_y, high_y = max(first.y1, second.y1), min(first.y2, second.y2)
                 low_x, high_x = max(first.x1, second.x1), min(first.x2, second.x2)
