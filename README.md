@@ -183,7 +183,7 @@ inputs and the wordline each take their own met1 track.
 The 20 predecode and enable lines run on met2 at the via-limited pitch of
 0.34 um, from x = 0.68 um to 7.14 um. The address and complement columns
 of the predecoder share those tracks below the rows where the lines
-begin, and at most 20 nets cross any row. Supply straps of met2, 0.26 um
+begin, and at most 20 nets cross any row. Supply straps of met2, 0.28 um
 wide, run the full height at both sides, VGND on the left and VPWR on the
 right, with a via on every rail of their own net. The pins are listed
 below.
@@ -193,7 +193,7 @@ below.
 | `addr[5:0]`  | met2  | bottom edge, on its column                             |
 | `en_n`       | met1  | right edge of row 6                                    |
 | `wl_n[k]`    | met1  | right edge, inside array row k on the 1.53 um track (0.85 um when flipped) |
-| `VPWR`, `VGND` | met2 | the two straps, with the met1 rails                   |
+| `VPWR`, `VGND` | met2 | the two straps; the met1 rails join an abutting row   |
 
 The macro's bottom edge is a VGND rail and array row k is row 18 + k,
 so array row 0 is unflipped and `wl_n[k]` lies at y = 42.84 + 2.38 k
@@ -228,8 +228,9 @@ Every net inside the extracted macro is held to its driver's
 `max_capacitance` in the committed Liberty at both corners by
 `make loads` (`python3 -m agate.macro.loads`). The load of a net is the sum
 of every extracted capacitor on it, coupling included, plus the Liberty
-capacitance of the inputs it drives. The table below gives the tightest
-nets from `make loads`.
+capacitance of the inputs it drives. The table below gives the largest
+load of each kind of net from `make loads`. The smallest margin is on
+`en`.
 
 | net            | driver        | load at tt, fF | limit, fF |
 |----------------|---------------|---------------:|----------:|
