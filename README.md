@@ -193,7 +193,7 @@ below.
 | `addr[5:0]`  | met2  | bottom edge, on its column                             |
 | `en_n`       | met1  | right edge of row 6                                    |
 | `wl_n[k]`    | met1  | right edge, inside array row k on the 1.53 um track (0.85 um when flipped) |
-| `VPWR`, `VGND` | met2 | the two straps; the met1 rails join an abutting row   |
+| `VPWR`, `VGND` | met2 | the two straps, and the met1 rails for an abutting row |
 
 The macro's bottom edge is a VGND rail and array row k is row 18 + k,
 so array row 0 is unflipped and `wl_n[k]` lies at y = 42.84 + 2.38 k
