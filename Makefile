@@ -207,9 +207,11 @@ $(LEAVES): build/schematic/$(DECODER).spice $(EXTRACTED) agate/macro/leaves.py a
 decode-leaves: $(LEAVES) agate/macro/decode.py
 	$(PYTHON) -m agate.macro.decode --netlist $< --corner $(CORNER)
 
-# The extracted macro, as signoff simulates it
+# The extracted macro, as signoff simulates it. Its netlist has the
+# schematic's file name, so it gets a folder of its own.
 decode-macro: build/extracted/$(DECODER).spice agate/macro/decode.py
-	$(PYTHON) -m agate.macro.decode --netlist $< --corner $(CORNER)
+	$(PYTHON) -m agate.macro.decode --netlist $< --corner $(CORNER) \
+	    --workdir build/decode/$(DECODER)_extracted
 
 # ==================================================================
 # Checks

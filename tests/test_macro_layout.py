@@ -34,6 +34,14 @@ def rows(leaves):
     return layout.floorplan(leaves, 6)
 
 
+def leaves_with(tmp_path, case):
+    # The committed leaf LEFs with one replaced by a case
+    for path in LEF.glob("agate_*.lef"):
+        shutil.copy(path, tmp_path)
+    shutil.copy(CASES / case, tmp_path / case)
+    return tmp_path
+
+
 # ==================================================================
 # Parameters and inputs
 # ==================================================================
@@ -78,11 +86,8 @@ def test_missing_leaf_layout_fails(tmp_path):
 
 
 def test_garbled_leaf_lef_fails(tmp_path):
-    for path in LEF.glob("agate_*.lef"):
-        shutil.copy(path, tmp_path)
-    shutil.copy(CASES / "agate_inv_4.lef", tmp_path / "agate_inv_4.lef")
     with pytest.raises(LayoutError, match="SIZE line does not parse"):
-        layout.read_leaves(tmp_path, MAG)
+        layout.read_leaves(leaves_with(tmp_path, "agate_inv_4.lef"), MAG)
 
 
 def test_leaf_of_part_site_width_fails(tmp_path):
@@ -95,10 +100,7 @@ def test_leaf_of_part_site_width_fails(tmp_path):
 def test_moved_leaf_pin_fails(tmp_path):
     # The array rows contact the NOR3's A pin at a fixed point, which a
     # pin moved by one site no longer covers
-    for path in LEF.glob("agate_*.lef"):
-        shutil.copy(path, tmp_path)
-    shutil.copy(CASES / "agate_nor3_1.lef", tmp_path / "agate_nor3_1.lef")
-    moved = layout.read_leaves(tmp_path, MAG)
+    moved = layout.read_leaves(leaves_with(tmp_path, "agate_nor3_1.lef"), MAG)
     with pytest.raises(LayoutError, match=r"pa_n\[0\]: the contact at \(0.690, 1.190\) is off its pin"):
         layout.wire(layout.floorplan(moved, 6))
 
@@ -261,10 +263,7 @@ def test_row_search_stops_at_its_limit(monkeypatch, rows):
 
 
 def test_join_that_misses_its_pin_fails(tmp_path):
-    for path in LEF.glob("agate_*.lef"):
-        shutil.copy(path, tmp_path)
-    shutil.copy(CASES / "agate_inv_1.lef", tmp_path / "agate_inv_1.lef")
-    narrowed = layout.read_leaves(tmp_path, MAG)
+    narrowed = layout.read_leaves(leaves_with(tmp_path, "agate_inv_1.lef"), MAG)
     with pytest.raises(LayoutError, match=r"li1 join of xpa_sel\[7\] misses agate_inv_1 pin Y"):
         layout.floorplan(narrowed, 6)
 
