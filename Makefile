@@ -22,6 +22,7 @@ GENERATOR  := $(wildcard agate/macro/layout.py agate/macro/__main__.py)
 # Signed-off corners, and any others of char/corners.toml on request
 SIGNED     := tt_025C_0v50 ss_n40C_0v50
 CORNER     ?= $(SIGNED)
+MACRO_LIBS := $(SIGNED:%=lib/$(DECODER)_%.lib)
 
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 GDS        := $(CELLS:%=build/gds/%.gds)
@@ -42,7 +43,8 @@ CHARACTER  := agate/characterizer/characterize.py agate/characterizer/common.py 
 # ==================================================================
 
 .PHONY: all schematics layouts lef extract macro liberty verilog views compare block compare-block \
-        decode decode-leaves decode-macro loads signoff rules test check clean
+        decode decode-leaves decode-macro loads macro-liberty macro-verilog macro-views \
+        macro-signoff standin top block-timing signoff rules test check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -104,11 +106,12 @@ compare: $(KIT_CELLS:%=build/extracted/%.spice) agate/studies/compare.py $(CHARA
 
 # Only make views refreshes the committed views, so that signoff's
 # rebuilt check compares them with a separate build
-views: $(BUILT_LEF) $(LIBERTY) $(VERILOG) build/layout/$(DECODER).tcl build/lef/$(DECODER).lef
+views: $(BUILT_LEF) $(LIBERTY) $(VERILOG) build/layout/$(DECODER).tcl build/lef/$(DECODER).lef \
+       build/verilog/$(DECODER).v
 	@mkdir -p lib verilog layout
 	cp $(BUILT_LEF) build/lef/$(DECODER).lef lef/
 	cp $(LIBERTY) lib/
-	cp $(VERILOG) verilog/
+	cp $(VERILOG) build/verilog/$(DECODER).v verilog/
 	cp build/layout/$(DECODER).tcl layout/
 
 # ==================================================================
@@ -131,6 +134,38 @@ build/extracted/$(DECODER).spice: build/gds/$(DECODER).gds build/schematic/$(DEC
 	@mkdir -p $(@D)
 	signoff extract signoff/decoder.toml $(DECODER) > build/extracted/$(DECODER).log 2>&1 \
 	    || { cat build/extracted/$(DECODER).log; exit 1; }
+
+# ==================================================================
+# Macro timing views
+# ==================================================================
+
+# The macro's Liberty takes about an hour on eight cores, so it is built
+# only on request, and CI holds the committed files to the extracted
+# macro with the stand-in below. The Verilog model is written from the
+# committed Liberty, so CI rebuilds it.
+macro-liberty: $(SIGNED:%=build/lib/$(DECODER)_%.lib)
+
+$(SIGNED:%=build/lib/$(DECODER)_%.lib) &: build/extracted/$(DECODER).spice build/lef/$(DECODER).lef \
+        agate/macro/characterize.py agate/macro/liberty.py char/decoder.toml char/corners.toml
+	$(PYTHON) -m agate.macro.characterize $(SIGNED)
+	$(PYTHON) -m agate.macro.liberty $(SIGNED)
+
+macro-views: macro-liberty
+	cp $(SIGNED:%=build/lib/$(DECODER)_%.lib) lib/
+
+macro-verilog: build/verilog/$(DECODER).v
+
+build/verilog/$(DECODER).v: cells/$(DECODER)/$(DECODER).v $(MACRO_LIBS) agate/macro/verilog.py
+	$(PYTHON) -m agate.macro.verilog --output $@
+
+# The whole sign-off of the macro with its Liberty
+macro-signoff: all macro-liberty macro-verilog
+	signoff run signoff/decoder_timing.toml
+
+# OpenSTA and Yosys read the committed Liberty, and one toggle of each
+# input class is simulated again on the extracted macro
+standin: build/extracted/$(DECODER).spice
+	$(PYTHON) -m agate.macro.standin
 
 # Every internal net against its driver's max_capacitance
 loads: build/extracted/$(DECODER).spice build/schematic/$(DECODER).spice
@@ -159,6 +194,38 @@ $(BLOCK).odb $(BLOCK).def &: flow/agate_block.tcl $(BLOCK).v $(BUILT_LEF) lef/ag
 $(BLOCK).gds: flow/stream.py $(BLOCK).def $(BUILT_LEF) $(GDS)
 	$(PYTHON) flow/stream.py $(BLOCK).def --lef $(TECH_LEF) lef/agate_site.lef $(BUILT_LEF) \
 	    --gds $(GDS) --output $@
+
+# ==================================================================
+# Decoder top
+# ==================================================================
+
+# The macro as a hard macro, driven by agate_inv_4 and routed to its
+# pins, timed with the committed Liberty of the leaves and the macro
+TOP        := build/top/agate_top
+LEAF_LIBS  := lib/agate_tt_025C_0v50.lib lib/agate_ss_n40C_0v50.lib
+RCX_RULES  := $(PDK_ROOT)/$(PDK)/libs.tech/openlane/rules.openrcx.$(PDK).nom.calibre
+
+top: $(TOP).odb
+
+$(TOP).odb $(TOP).def $(TOP).spef $(TOP).timing.rpt &: flow/agate_top.tcl flow/agate_top.v $(BUILT_LEF) \
+        lef/agate_site.lef lef/$(DECODER).lef $(LEAF_LIBS) $(MACRO_LIBS)
+	@mkdir -p $(@D)
+	TECH_LEF=$(TECH_LEF) CELL_LEFS="lef/agate_site.lef $(BUILT_LEF)" MACRO_LEF=lef/$(DECODER).lef \
+	    NETLIST=flow/agate_top.v RCX_RULES=$(RCX_RULES) OUT_DIR=$(@D) \
+	    LEAF_LIB_TT=$(word 1,$(LEAF_LIBS)) LEAF_LIB_SS=$(word 2,$(LEAF_LIBS)) \
+	    MACRO_LIB_TT=$(word 1,$(MACRO_LIBS)) MACRO_LIB_SS=$(word 2,$(MACRO_LIBS)) \
+	    openroad -exit -no_init $< > $(TOP).openroad.log 2>&1 || { tail -20 $(TOP).openroad.log; exit 1; }
+	@grep '^AGATE' $(TOP).openroad.log
+
+# The decoder's arcs on the routed block from the leaves' Liberty, with
+# the block's extracted wires and without them
+block-timing: $(BLOCK).timing.rpt
+	@grep '^AGATE' $(BLOCK).timing.log
+
+$(BLOCK).spef $(BLOCK).timing.rpt &: flow/block_timing.tcl $(BLOCK).odb $(LEAF_LIBS)
+	BLOCK_DB=$(BLOCK).odb RCX_RULES=$(RCX_RULES) OUT_DIR=$(@D) \
+	    LEAF_LIB_TT=$(word 1,$(LEAF_LIBS)) LEAF_LIB_SS=$(word 2,$(LEAF_LIBS)) \
+	    openroad -exit -no_init $< > $(BLOCK).timing.log 2>&1 || { tail -20 $(BLOCK).timing.log; exit 1; }
 
 # ==================================================================
 # Routed block beside hd
@@ -218,7 +285,7 @@ decode-macro: build/extracted/$(DECODER).spice agate/macro/decode.py
 # ==================================================================
 
 # The library's run comes last, so that its verdict ends the log
-signoff: all $(LIBERTY) $(VERILOG) block
+signoff: all $(LIBERTY) $(VERILOG) macro-verilog block
 	signoff run signoff/decoder.toml
 	signoff run $(CONFIG)
 
@@ -229,7 +296,7 @@ rules: layouts
 test:
 	$(PYTHON) -m pytest -q -rs tests
 
-check: signoff loads rules test
+check: signoff standin top loads rules test
 
 clean:
 	rm -rf build

@@ -40,6 +40,10 @@ more, with OpenROAD placing it beside stand-in latch rows, the kit's
 KLayout deck on the macro abutted by leaves on every side, ngspice runs
 of the coupled lines and patched copies of the generator, and gave five
 cases (L9 to L13).
+The macro's timing views were checked while they were built, with
+ngspice trials of the characteriser's numerics on the extracted macro,
+draft files run through ``signoff run --only liberty,arcs`` and OpenSTA
+on the routed block, which gave five cases (T1 to T5).
 
 1. Findings
 ===========
@@ -86,7 +90,10 @@ not built yet, the work that will bring it is named.
        the whole grid, and the other entries are scaled from the class
        table and labelled as scaled. The grid is at most 3 slews by
        2 loads, and the work is split by class and corner.
-     - Not built yet. Comes with the macro's Liberty.
+     - ``make macro-liberty``: 67 minutes on 8 cores for both corners.
+       Direct runs at the grid's far corner, listed in each file's
+       header, agree within 4%, and the writer refuses more than 5%
+       (``test_scaled_entry_just_past_five_percent_of_its_direct_run_is_refused``).
    * - F3
      - On 2 cores the budgeted steps add up to 83 minutes before the
        macro's own sign-off, which must simulate at least 1,792 settled
@@ -96,8 +103,9 @@ not built yet, the work that will bring it is named.
        and the wall time of each step. An 8-row stub of the macro times
        ``signoff run --only logic,arcs`` before the full macro Liberty is
        written, and the budget is rebuilt from that figure.
-     - Step times and core count are printed by ``.ci/run`` now. The stub
-       timing is not built yet and comes with the macro's timing work.
+     - Step times and core count are printed by ``.ci/run``. The stub
+       was dropped (M2), and the check was timed on the whole macro
+       with draft files instead (M1, README section 4.6).
    * - F4
      - A minimum-supply search by downward transient sweep needs 8 to 25
        supplies of 128 vectors. It takes about 58 minutes at ss and over
@@ -451,9 +459,12 @@ not built yet, the work that will bring it is named.
        pending row holds the measured cost, and CI runs the smallest own
        stand-in: OpenSTA and Yosys read the committed Liberty, and one arc
        of each class is simulated again within 5% or 2 ps.
-     - Not built yet. It comes with the macro's timing views, whose
-       measured edge times, ``make macro-signoff`` last line and
-       stand-in tests cover it.
+     - Draft runs of ``signoff run --only liberty,arcs`` measured 13.9 s
+       a transient at tt and 66 s at ss, and the whole check projects to
+       9.6 to 22 hours on 8 cores, so ``make macro-signoff`` has not been
+       run whole. The 'tool:' row ``decoder_timing:arcs`` holds the cost,
+       and ``make standin`` runs in CI, with its tests in
+       ``tests/test_macro_timing.py``.
    * - M2
      - An 8-row stub of the macro (230 devices) costs 7 to 15 times less
        per edge than the whole macro, because an edge costs in proportion
@@ -462,7 +473,8 @@ not built yet, the work that will bring it is named.
      - high
      - The stub is dropped, and timing is measured on the whole extracted
        macro.
-     - Not built yet. It comes with the macro's timing views.
+     - The draft runs of M1 and the characteriser's runs, all on the
+       whole extracted macro.
    * - M3
      - On the template's 0.46 um grid the 20 vertical predecode and
        enable lines need 20 sites (9.20 um), and with 71 rows the macro
@@ -651,3 +663,55 @@ not built yet, the work that will bring it is named.
      - low
      - The README gives the orientation and each wordline's height.
      - ``test_array_starts_with_an_unflipped_row``
+   * - T1
+     - ngspice reaches the operating point of the extracted macro at ss
+       and -40 C only through its transient-op fallback, which leaves it
+       in states that are not settled. Leakage taken from such points
+       ranged from 0.2 pA to 3.5 nA across addresses.
+     - medium
+     - Leakage is the supply current over the last tenth of each window
+       whose wordlines have settled within 1% of VDD, the mean over the
+       windows with ``en_n`` high and low.
+     - ``test_leakage_is_the_mean_of_settled_windows_by_en_n``,
+       ``test_a_window_ending_with_no_supply_current_is_refused``
+   * - T2
+     - With ngspice's default integration and truncation tolerance and a
+       largest step of a fiftieth of the window, the wordline's
+       transition came out 136 ns where a tight tolerance gave 77.5 ns
+       (``addr[0]`` to ``wl_n[33]`` at tt), far outside the arcs check's
+       5%.
+     - high
+     - Gear integration with ``trtol=0.15`` and ``reltol=1e-3``, the
+       options of the check's own decks. A largest step of a twentieth
+       of the window gave the same figures to 0.1%.
+     - ``make standin`` in CI, whose 28 entries agree within 0.43%
+   * - T3
+     - signoff's ``arcs`` check drives each wordline's side inputs
+       through histories before the edge, 29 transients a wordline in
+       the drafts, besides its table points and capacitance samples, so
+       the whole check projects to 9.6 to 22 hours on 8 cores.
+     - high
+     - The whole timing run is left to ``make macro-signoff``, which has
+       not been run, and the 'tool:' row ``decoder_timing:arcs`` holds
+       the cost. ``make standin`` stands in for it in CI.
+     - README section 4.6, ``tests/test_macro_timing.py``
+   * - T4
+     - The arcs check compares one arc's rise plus fall energy with the
+       supplies' energy over both edges of its input, 49.96 fJ for
+       ``addr[0]`` to ``wl_n[0]`` at tt. An address edge moves two
+       wordlines, so a file that split the edge's energy between its two
+       arcs would be half of that.
+     - medium
+     - Each address arc carries the whole energy of its edge, 49.7 fJ in
+       the committed file there, and the header says that a power tool
+       adding every switching arc counts an address edge twice.
+     - The draft run of M1; ``test_energy_by_hand``
+   * - T5
+     - A timing model from the leaves' Liberty with the routed block's
+       wires, timed by OpenSTA, gave delays 10% to 29% and fall
+       transitions up to 43% shorter than the extracted macro, because
+       the block's lines are not the macro's.
+     - medium
+     - The macro's Liberty is characterised by arc classes on the
+       extracted macro, not written by OpenSTA.
+     - ``make block-timing``; README section 4.5

@@ -15,7 +15,8 @@ from agate.macro.block import BlockError
 ROOT      = pathlib.Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "build" / "schematic" / "agate_decoder_6to64.spice"
 CELLS     = ROOT / "char" / "cells.toml"
-MODELS    = sorted((ROOT / "verilog").glob("agate_*_*.v"))
+MODELS    = sorted(path for path in (ROOT / "verilog").glob("agate_*_*.v")
+                   if path.stem != "agate_decoder_6to64")
 DECODER   = ROOT / "cells" / "agate_decoder_6to64" / "agate_decoder_6to64.v"
 CASES     = pathlib.Path(__file__).parent / "cases" / "block"
 

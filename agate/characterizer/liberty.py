@@ -99,16 +99,10 @@ def header(corner, load_ff):
 """
 
 
-def library(corner, cells, results, lef_dir, load_ff, netlists):
-    slews = corner.slews_ns
-    logic = [cell for cell in cells if cell.function]
-    templates = sorted({tuple(cell.loads_ff) for cell in logic}, key=lambda loads: loads[-1])
-    names = [template_name("delay", loads) for loads in templates]
-    if len(set(names)) != len(names):
-        raise CharError(f"two load grids share a template name: {', '.join(names)}")
-
-    lines = [header(corner, load_ff).rstrip("\n"),
-             f"library (agate_{corner.name}) {{",
+def library_lines(name, corner, slews, supplies):
+    # Units, conditions and thresholds, from the library group's opening
+    # line to its defaults; supplies are named with a 0 V net last
+    lines = [f"library ({name}) {{",
              "    technology (cmos);",
              "    delay_model : table_lookup;",
              "    time_unit : \"1ns\";",
@@ -117,7 +111,7 @@ def library(corner, cells, results, lef_dir, load_ff, netlists):
              "    pulling_resistance_unit : \"1kohm\";",
              "    leakage_power_unit : \"1nW\";",
              "    capacitive_load_unit (1, pf);",
-             f"    nom_process : 1;",
+             "    nom_process : 1;",
              f"    nom_voltage : {corner.vdd:g};",
              f"    nom_temperature : {corner.temp:g};",
              f"    operating_conditions ({corner.name}) {{",
@@ -125,11 +119,10 @@ def library(corner, cells, results, lef_dir, load_ff, netlists):
              f"        voltage : {corner.vdd:g};",
              f"        temperature : {corner.temp:g};",
              "    }",
-             f"    default_operating_conditions : {corner.name};",
-             f"    voltage_map (VPWR, {corner.vdd:g});",
-             "    voltage_map (VGND, 0);",
-             f"    voltage_map (VPB, {corner.vdd:g});",
-             "    voltage_map (VNB, 0);"]
+             f"    default_operating_conditions : {corner.name};"]
+    for pin in supplies:
+        level = f"{corner.vdd:g}" if pin in ("VPWR", "VPB") else "0"
+        lines.append(f"    voltage_map ({pin}, {level});")
     for edge in ("rise", "fall"):
         lines += [f"    input_threshold_pct_{edge} : {DELAY_PCT};",
                   f"    output_threshold_pct_{edge} : {DELAY_PCT};",
@@ -143,6 +136,19 @@ def library(corner, cells, results, lef_dir, load_ff, netlists):
               "    default_cell_leakage_power : 0;",
               "    default_leakage_power_density : 0;",
               "    default_fanout_load : 1;"]
+    return lines
+
+
+def library(corner, cells, results, lef_dir, load_ff, netlists):
+    slews = corner.slews_ns
+    logic = [cell for cell in cells if cell.function]
+    templates = sorted({tuple(cell.loads_ff) for cell in logic}, key=lambda loads: loads[-1])
+    names = [template_name("delay", loads) for loads in templates]
+    if len(set(names)) != len(names):
+        raise CharError(f"two load grids share a template name: {', '.join(names)}")
+
+    lines = [header(corner, load_ff).rstrip("\n")]
+    lines += library_lines(f"agate_{corner.name}", corner, slews, ("VPWR", "VGND", "VPB", "VNB"))
 
     for loads in templates:
         for kind, group in (("delay", "lu_table_template"), ("energy", "power_lut_template")):

@@ -34,9 +34,11 @@ static levels at the skew corners, a rise of at most 25 us into four
 choice. The NOR3 is four sites wide with one pull-up stack. The NAND3
 stays at five sites, one more than the kit's, because pull-ups short
 enough for four sites cannot hold its low level at fs and 125 C. The
-decoder's Liberty and Verilog timing views, its dual-port variant, the other leaves
+decoder's dual-port variant, the other leaves
 (NAND2, NOR2, AOI21, OAI21, AOI22 and OAI22), the datasheets and the
-minimum-supply, stack and energy studies are not built yet. Each of them
+minimum-supply, stack and energy studies are not built yet. The
+decoder's Liberty and Verilog timing views are committed, but their
+whole sign-off has not been run (section 4.5). Each of these
 is a row of the pending list, `signoff/pending`.
 
 ## 2. Timing views
@@ -328,6 +330,209 @@ and 36.0 us and 75.0 us at fs, with no error. At 86ff9b9, before the
 bench held its first state for a window, it reported 127 errors at sf and
 44 at fs on the same netlist.
 
+### 4.5 Timing views
+
+The macro's Liberty at the two signed-off corners is
+`lib/agate_decoder_6to64_tt_025C_0v50.lib` and
+`lib/agate_decoder_6to64_ss_n40C_0v50.lib`, and its Verilog model with
+`specify` delays is `verilog/agate_decoder_6to64.v`. `make macro-liberty`
+writes the Liberty into `build/lib/` from the extracted macro, in two
+steps. `python3 -m agate.macro.characterize` runs ngspice and keeps its
+raw figures in `build/macro_char/`, and `python3 -m agate.macro.liberty`
+writes the files from them. `make macro-views` copies them into `lib/`,
+and `make macro-verilog` writes the model from the committed files, so
+CI rebuilds the model and the `rebuilt` check of
+`signoff/decoder.toml` holds it to the committed one.
+
+The 448 arcs run from the six address bits and `en_n` to the 64
+wordlines. Each has exactly one side state that passes its edge: `en_n`
+low with the other address bits at the row's own, or, for `en_n`, the
+row's address. The grid, in `char/decoder.toml`, is three input slews by
+two loads on every wordline at once, 20 fF (the decode bench's load) and
+64 fF (a row of 32 latch enables and its wire).
+
+| corner       | input slews, ns      | loads, fF | centre point   |
+|--------------|----------------------|-----------|----------------|
+| tt_025C_0v50 | 30, 90, 270          | 20, 64    | 90 ns, 20 fF   |
+| ss_n40C_0v50 | 3000, 9000, 27000    | 20, 64    | 9000 ns, 20 fF |
+
+Every arc is simulated at the centre point, and the arc of each input to
+`wl_n[33]` (the row of the decode bench's slowest access) on the whole
+grid. Every other entry of an arc is its input's `wl_n[33]` entry moved
+by the arc's own offset from it at the centre (delays) or scaled by its
+ratio there (transitions and energies). An offset fits the delays
+because the input slew acts only on the first gates and the load only on
+the wordline driver, while the row sets the line in between. The header
+comment of each file says which entries were simulated and which were
+moved or scaled.
+
+The address arcs are timed by one closed walk over every directed edge
+of the six-cube, so that each address toggle times the rising edge of the
+row it leaves and the falling edge of the row it reaches, and the 384
+toggles time every address arc both ways once. The enable arcs are timed
+on the 64 addresses in Gray order, with `en_n` falling and rising on each
+and the address moving on while `en_n` is high. A window of 6 us at tt
+and 600 us at ss follows each input edge, and every wordline must have
+settled within 1% of VDD of its rail by its end, or the run stops. The
+walks are cut into 16 and 8 stretches, and the work is spread over
+`nproc` workers, each an ngspice session in its own folder that loads
+the models once. The transients use the sparse solver and Gear
+integration with a tight truncation tolerance
+(`klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-13`) and
+the configured gmin. ngspice's defaults gave output transitions up to 75%
+longer on the same edges (design review T2).
+
+Internal energy is what VPWR delivers in the window of one input edge,
+less the leakage of the state after it and less C V^2 of the wordline
+that rises. An address edge moves two wordlines, and each of its two
+arcs carries the whole edge's energy, because signoff's `arcs` check
+compares one arc's rise plus fall energy with the supplies' energy over
+both edges of the input (design review T4). A power tool that adds up
+every arc that switches therefore counts an address edge twice. Leakage
+is the supply current over the last tenth of each settled window, the
+mean over the windows that end with `en_n` high and low, because
+ngspice's operating point of the macro at ss and -40 C comes only
+through its transient-op fallback and is not settled (design review T1).
+
+`python3 -m agate.macro.characterize tt_025C_0v50 ss_n40C_0v50 --jobs 8`
+took 67 minutes on the 8 cores of the build machine (396 CPU minutes),
+at the commit that first committed the files. It was not run on 2 cores,
+where its CPU time projects to about 3.3 hours. The Liberty and Verilog
+writers take about a second each.
+
+Each file's header lists arcs that were also simulated apart at the
+grid's far corner (the last slew and 64 fF), beside their moved or
+scaled entries, and `python3 -m agate.macro.liberty` refuses to write a
+file whose entry is off such a run by more than 5% or 2 ps. The table
+below gives the largest differences from that run.
+
+| corner       | figure     | largest difference | arc and edge                      |
+|--------------|------------|-------------------:|-----------------------------------|
+| tt_025C_0v50 | delay      |             -0.91% | `addr[0]` to `wl_n[0]`, rise      |
+| tt_025C_0v50 | transition |             -3.95% | `addr[0]` to `wl_n[0]`, rise      |
+| ss_n40C_0v50 | delay      |             -0.59% | `addr[0]` to `wl_n[0]`, rise      |
+| ss_n40C_0v50 | transition |             -1.12% | `addr[0]` to `wl_n[0]`, fall      |
+
+The centre entries also agree with the decode bench on the extracted
+macro (section 4.4), a separate simulation of a whole walk. Its slowest
+access and release, `en_n` to `wl_n[33]`, are 1164 ns and 878.3 ns at tt
+and 124.5 us and 89.6 us at ss, and the tables give 1165.4 ns,
+878.7 ns, 124.5 us and 89.7 us.
+
+An extracted timing model from the leaves' Liberty was the other way to
+build the file. `make block-timing` (`flow/block_timing.tcl`) times the
+same arcs with OpenSTA on the routed block `agate_block`, which is the
+macro's netlist placed and routed by OpenROAD, with the leaves' Liberty
+and the block's wires extracted by OpenRCX, at the centre slews and
+20 fF. The macro itself has no SPEF, because Magic extracts it to SPICE.
+The table below compares the two at tt, and the ss figures differ in the
+same way (delays 11% to 29% shorter, fall transitions 40% to 43%
+shorter).
+
+| arc                     | edge | characterised delay, ns | OpenSTA on the block, ns | difference | characterised transition, ns | OpenSTA, ns | difference |
+|-------------------------|------|------------------------:|-------------------------:|-----------:|-----------------------------:|------------:|-----------:|
+| `en_n` to `wl_n[33]`    | fall |                  1165.4 |                    957.1 |     -17.9% |                        100.0 |        63.8 |     -36.2% |
+| `en_n` to `wl_n[33]`    | rise |                   878.7 |                    658.9 |     -25.0% |                         73.3 |        67.1 |      -8.4% |
+| `addr[0]` to `wl_n[33]` | fall |                   919.0 |                    824.0 |     -10.3% |                        102.4 |        63.8 |     -37.7% |
+| `addr[0]` to `wl_n[33]` | rise |                   841.5 |                    654.9 |     -22.2% |                         77.5 |        67.1 |     -13.4% |
+| `addr[5]` to `wl_n[33]` | fall |                   897.8 |                    774.5 |     -13.7% |                         99.5 |        63.8 |     -35.9% |
+| `addr[5]` to `wl_n[33]` | rise |                   739.9 |                    577.7 |     -21.9% |                         73.3 |        67.1 |      -8.5% |
+| `en_n` to `wl_n[63]`    | fall |                  1143.1 |                    951.5 |     -16.8% |                         99.4 |        63.3 |     -36.4% |
+| `en_n` to `wl_n[63]`    | rise |                   860.0 |                    659.9 |     -23.3% |                         72.8 |        66.7 |      -8.3% |
+| `addr[0]` to `wl_n[0]`  | fall |                  1179.1 |                    962.9 |     -18.3% |                        100.2 |        64.9 |     -35.2% |
+| `addr[0]` to `wl_n[0]`  | rise |                   989.1 |                    746.5 |     -24.5% |                         74.2 |        66.9 |      -9.9% |
+
+The block's wires are not the macro's. The predecode and enable lines of
+the macro run the full height beside each other and carry 31 fF to 62 fF
+(section 4.3), while the block's SPEF gives `pa_n[0]` 20 fF and
+`row_en_n[2]` 8 fF. The leaves' Liberty also cannot see the slow input
+edge that the NOR3 hands the wordline driver. No such model came within
+the arcs check's 5%, so the files are characterised.
+
+### 4.6 Sign-off of the timing views
+
+`signoff/decoder_timing.toml` includes `signoff/decoder.toml` and adds
+the macro's Liberty at both corners and the committed Liberty to its
+`rebuilt` check, and `make macro-signoff` runs it whole. That run has not
+been made, because its `arcs` check does not finish in any practical
+time. The check re-simulates every delay and slew table of the 448 arcs
+at grid points of its own choosing, on the whole extracted macro, and
+for each wordline it also drives the side inputs through histories
+before the edge. Two draft files measured it with
+`signoff run --only liberty,arcs` on this macro. A draft of four arcs
+(to `wl_n[0]` and `wl_n[1]`) planned 34 transients of table points and
+pin capacitances, 182 of capacitance samples and 29 side-state
+histories for each wordline at tt. It took 13.9 s a transient at tt and
+66 s at ss, and was stopped after 30 minutes with 27 of the first 33 ss
+transients done. A draft of two arcs to `wl_n[0]` with energy tables
+and no capacitances took 20.5 minutes at tt alone, for 6 transients of
+table points, one of energy and 29 of histories. Scaled to 448 arcs
+and 64 wordlines, the check needs 3,500 to 8,100 transients a corner,
+the range being whether the histories go by wordline or by arc. That is
+77 to 180 CPU hours, or 9.6 to 22 hours on 8 cores and 38 to 90 hours
+on 2, against CI's hour. The drafts' runs also showed that the check
+compares one arc's rise plus fall energy with the supplies' energy over
+both edges of its input. It gave 49.96 fJ for `addr[0]` to `wl_n[0]` at
+30 ns and 20 fF at tt, and the committed file gives 49.7 fJ there.
+
+The pending list therefore holds `decoder_timing:arcs` as a 'tool:' row
+with that cost, and `agate:view:decoder_views` stays until the whole run
+ends with SIGNOFF PASS. `signoff run signoff/decoder_timing.toml --only
+liberty,rebuilt,lock` passes: OpenSTA and Yosys read both files, the
+pins, area, senses and every arc are present, the `specify` delays lie
+within their tables, and the committed files equal the built ones. In
+CI, `make standin` (`python3 -m agate.macro.standin`) stands in for the
+whole run. It fails unless OpenSTA and Yosys read each committed file
+without a warning, and then simulates, on the extracted macro at both
+corners and at the centre point, one toggle of each address bit (the
+rising edge of the row left and the falling edge of the row reached)
+and `en_n` rising and falling, with the characteriser's models and
+options. All 28 delays and transitions must agree with the committed
+entries within 5% or 2 ps. It took 3.6 minutes on 8 cores, and its
+largest difference was 0.43%.
+
+The Verilog model keeps the behavioural source
+`cells/agate_decoder_6to64/agate_decoder_6to64.v` and adds one
+`specify` path for each arc, a min:typ:max triple for the rise and the
+fall of the wordline at the centre point, with min and typ from tt and
+max from ss. Icarus Verilog ignores the block unless `-gspecify` is
+given, and with it cannot apply a path to one bit of a bus, so the
+decode bench and the tests compile the model without it.
+
+### 4.7 The macro in a routed top
+
+`make top` places the macro as a hard macro in a small top
+(`flow/agate_top.v`, `flow/agate_top.tcl`), drives `addr[5:0]` and `en_n`
+from `agate_inv_4` cells and brings `wl_n[63:0]` to ports. The inverters
+make the top's inputs the complements, `addr_n[5:0]` and `en`. OpenROAD
+reads the kit's technology LEF with `agate_site`, the leaves' and the
+macro's LEF and Liberty, cuts rows around the macro with a halo, places
+and routes the inverters to the macro's pins, joins the macro's met2
+straps to a met4 grid, and extracts the wires with OpenRCX. OpenSTA then
+reports the worst path from `en` and from any address input at both
+corners, with 20 fF on every wordline and the centre slews on the
+inputs. A Liberty file read with a warning, a pin with no access point,
+an unrouted net or a route violation fails the run. The six `addr` pins
+lie off the met2 track grid at the 0.34 um pitch of the lines, and the
+router reaches each of them from below all the same. `make check` runs
+it, in about 6 s.
+
+The worst `en` path in `make top` is compared below with the decode
+bench's access on the extracted macro plus the inverter's delay from
+the top's report.
+
+| corner       | `make top`, `en` to `wl_n[33]` | inverter | macro, from Liberty | decode bench access plus inverter |
+|--------------|-------------------------------:|---------:|--------------------:|----------------------------------:|
+| tt_025C_0v50 |                      1199.8 ns |  73.3 ns |           1126.5 ns |                         1237.3 ns |
+| ss_n40C_0v50 |                      127.6 us |  7.6 us  |            120.0 us |                          132.1 us |
+
+The top is 3.0% and 3.4% faster, because the inverter hands `en_n` an
+edge of 18 ns at tt and 1.5 us at ss, against the bench's 90 ns and
+9 us. Those edges lie below the grid's first slew, and OpenSTA
+extrapolates the tables there without a warning. The worst address
+path runs from `addr_n[0]` to `wl_n[6]`, 1268.3 ns at tt and 131.4 us
+at ss.
+
 ## 5. Routed block
 
 The routed block `agate_block` is the decoder's flat netlist, written
@@ -372,13 +577,13 @@ The sources and committed views are placed as follows.
 |------------------------|------------------------------------------------------------|
 | `cells/<cell>/`        | sheets, symbols and layout script of a leaf or the decoder |
 | `agate/characterizer/` | characteriser, SPICE helpers, Liberty and Verilog writers  |
-| `agate/macro/`         | layout generator, decode bench, line loads, block netlist and block measurement |
+| `agate/macro/`         | layout generator, decode bench, line loads, block netlist and block measurement, the macro's characteriser, Liberty and Verilog writers and its Liberty stand-in |
 | `layout/`              | the macro's generated layout Tcl                           |
 | `agate/verify/`        | the project's `levels` and licon.9 checks                  |
 | `agate/studies/`       | hd comparison                                              |
-| `char/`                | corner table, cell functions and index grids               |
+| `char/`                | corner table, cell functions and index grids, the macro's grid |
 | `benches/`             | ngspice decks of the benches                               |
-| `flow/`                | place-and-route and GDS streaming of the routed block      |
+| `flow/`                | place-and-route and GDS streaming of the routed block, the decoder top, block timing |
 | `flow/hd/`             | OpenROAD-flow-scripts configuration of the hd block        |
 | `signoff/`             | sign-off configuration, locked limits and the pending list |
 | `lef/`                 | committed LEF views                                        |
@@ -409,9 +614,9 @@ under `$PDK_ROOT`. The third column gives what the build machine has.
 | Netgen          | any                        | 1.5.321              | LVS, run by `signoff`                       |
 | xschem          | 3.4                        | 3.4.7                | schematic netlists                          |
 | KLayout         | any                        | 0.30.8               | the kit's DRC deck, GDS of the routed block |
-| OpenROAD        | any                        | 26Q2                 | placement and routing of the routed block   |
-| OpenSTA (`sta`) | any                        | 3.1.0                | Liberty reading, run by `signoff`           |
-| Yosys           | any                        | 0.69                 | Liberty reading, run by `signoff`           |
+| OpenROAD        | any                        | 26Q2                 | placement, routing and timing of the routed block and the decoder top |
+| OpenSTA (`sta`) | any                        | 3.1.0                | Liberty reading, run by `signoff` and the macro's stand-in |
+| Yosys           | any                        | 0.69                 | Liberty reading, run by `signoff` and the macro's stand-in |
 | Icarus Verilog  | any                        | 13.0                 | Verilog models in the decode bench, tests   |
 | Python          | 3.11 or newer, with pytest | 3.11.7, pytest 9.2.0 | benches and tests                           |
 | `signoff`       | required                   | installed            | sign-off                                    |
@@ -436,7 +641,9 @@ make check    # characterisation, routed block, sign-off, then the Python tests
 
 `make -j$(nproc)` builds the cells in parallel. `make` also generates the
 macro's layout Tcl, runs Magic on the committed copy in `layout/` and
-extracts the macro (`make macro`). `make check` runs
+extracts the macro (`make macro`). The macro's Liberty takes about an
+hour on 8 cores and is built only by `make macro-liberty`, and
+`make macro-views` copies it into `lib/` (section 4.5). `make check` runs
 `make liberty verilog` first, which characterises both signed-off corners
 and writes the Verilog models into `build/`, and then `make block`. The committed views in
 `lef/`, `lib/`, `verilog/` and `layout/` change only through `make views`, which
@@ -457,7 +664,9 @@ tool check.
 
 `make check` builds the routed block (section 5), runs
 `signoff run signoff/decoder.toml` and `signoff run signoff/library.toml`,
-then the project's licon.9 check (`make rules`) and the Python tests. Only a run whose last
+then the macro's Liberty stand-in (`make standin`, section 4.6), the
+routed top (`make top`, section 4.7), the line loads (`make loads`), the
+project's licon.9 check (`make rules`) and the Python tests. Only a run whose last
 line is `SIGNOFF PASS` is signed off. While the pending list holds a row,
 the run ends with `SIGNOFF OPEN`, which is not a sign-off.
 
@@ -487,7 +696,7 @@ implant that mask hints draw.
 
 `make check` also runs `signoff run signoff/decoder.toml`, which holds
 the decoder's layout (DRC, LVS, extraction, LEF, originality and the
-committed Tcl and LEF against fresh ones), the `logic` check of its
+committed Tcl, LEF and Verilog model against fresh ones), the `logic` check of its
 extracted netlist at both corners and the decode bench on it. The
 configuration sets the logic check's time a vector to 300 us, the decode
 bench's window at ss, because the macro has no Liberty there and the
