@@ -22,11 +22,11 @@ INSTANCE   = re.compile(r"^ +(\w+) +(\w+) *\(((?:\s*\.\w+ *\([^()]*\),?)+)\s*\);
 CONNECTION = re.compile(r"\.(\w+) *\(([^()]*)\)")
 
 ENVIRONMENT = {
-    "TECH_LEF":     "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
+    "TECH_LEF":     "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
     "CELL_LEFS":    "lef/agate_site.lef lef/agate_inv_4.lef lef/agate_tap_1.lef",
     "MACRO_LEF":    "lef/agate_decoder_6to64.lef",
     "NETLIST":      "flow/agate_top.v",
-    "RCX_RULES":    "/opt/pdk/sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre",
+    "RCX_RULES":    "$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre",
     "OUT_DIR":      "build/top",
     "LEAF_LIB_TT":  "lib/agate_tt_025C_0v50.lib",
     "LEAF_LIB_SS":  "lib/agate_ss_n40C_0v50.lib",
@@ -107,7 +107,8 @@ endmodule
 def test_script_refuses_a_missing_variable(missing):
     assert shutil.which("openroad"), "openroad is not on the PATH"
     environment = {name: value for name, value in os.environ.items() if name not in ENVIRONMENT}
-    environment.update({name: value for name, value in ENVIRONMENT.items() if name != missing})
+    environment.update({name: os.path.expandvars(value) for name, value in ENVIRONMENT.items()
+                        if name != missing})
     done = subprocess.run(["openroad", "-exit", "-no_init", str(SCRIPT)], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=120)
     assert done.returncode == 1
