@@ -379,7 +379,7 @@ walks are cut into 16 and 8 stretches, and the work is spread over
 the models once. The transients use the sparse solver and Gear
 integration with a tight truncation tolerance
 (`klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-13`) and
-the configured gmin. ngspice's defaults gave output transitions up to 75%
+the configured gmin. ngspice's defaults gave output transitions up to 76%
 longer on the same edges (design review T2).
 
 Internal energy is what VPWR delivers in the window of one input edge,
@@ -396,7 +396,7 @@ through its transient-op fallback and is not settled (design review T1).
 
 `python3 -m agate.macro.characterize tt_025C_0v50 ss_n40C_0v50 --jobs 8`
 took 67 minutes on the 8 cores of the build machine (396 CPU minutes),
-at the commit that first committed the files. It was not run on 2 cores,
+with the characteriser as committed in 3a7c8f2. It was not run on 2 cores,
 where its CPU time projects to about 3.3 hours. The Liberty and Verilog
 writers take about a second each.
 
@@ -415,9 +415,10 @@ below gives the largest differences from that run.
 
 The centre entries also agree with the decode bench on the extracted
 macro (section 4.4), a separate simulation of a whole walk. Its slowest
-access and release, `en_n` to `wl_n[33]`, are 1164 ns and 878.3 ns at tt
-and 124.5 us and 89.6 us at ss, and the tables give 1165.4 ns,
-878.7 ns, 124.5 us and 89.7 us.
+access, `en_n` to `wl_n[33]`, is 1164 ns at tt and 124.5 us at ss, and
+its slowest release 878.3 ns and 89.6 us. The slowest `en_n` entries of
+the tables at the centre are 1165.4 ns and 124.5 us for the fall, and
+878.7 ns and 89.7 us for the rise.
 
 An extracted timing model from the leaves' Liberty was the other way to
 build the file. `make block-timing` (`flow/block_timing.tcl`) times the
@@ -457,7 +458,7 @@ the macro's Liberty at both corners and the committed Liberty to its
 been made, because its `arcs` check does not finish in any practical
 time. The check re-simulates every delay and slew table of the 448 arcs
 at grid points of its own choosing, on the whole extracted macro, and
-for each wordline it also drives the side inputs through histories
+for each wordline its decks also drive the side inputs through histories
 before the edge. Two draft files measured it with
 `signoff run --only liberty,arcs` on this macro. A draft of four arcs
 (to `wl_n[0]` and `wl_n[1]`) planned 34 transients of table points and
@@ -474,6 +475,10 @@ on 2, against CI's hour. The drafts' runs also showed that the check
 compares one arc's rise plus fall energy with the supplies' energy over
 both edges of its input. It gave 49.96 fJ for `addr[0]` to `wl_n[0]` at
 30 ns and 20 fF at tt, and the committed file gives 49.7 fJ there.
+The committed file cut to the seven arcs of `wl_n[33]` was also started
+through `--only arcs` on 6 cores beside a CI run. Its ss transients of
+table points took 1 to 20 minutes each, so 66 s a transient is a lower
+bound at ss, and the run was stopped before it reported.
 
 The pending list therefore holds `decoder_timing:arcs` as a 'tool:' row
 with that cost, and `agate:view:decoder_views` stays until the whole run
