@@ -420,6 +420,16 @@ its slowest release 878.3 ns and 89.6 us. The slowest `en_n` entries of
 the tables at the centre are 1165.4 ns and 124.5 us for the fall, and
 878.7 ns and 89.7 us for the rise.
 
+Pin capacitance and leakage, which only the whole sign-off would
+simulate again, were each compared once with a second figure in one-off
+runs that are not committed. The extracted wire on `addr[0]` (9.12 fF)
+and the Liberty capacitance of its five receivers (6.77 fF) add up to
+15.9 fF, and the tt file gives 16.0 fF. For `addr[3]` the figures are
+21.5 fF and 20.2 fF, and for `en_n` 2.1 fF and 1.7 fF. ngspice's
+operating points of the extracted macro at tt, at addresses 0, 21, 42
+and 63, give 0.18 nW to 0.20 nW with `en_n` high and 0.29 nW to
+0.31 nW with it low, and the file gives 0.165 nW and 0.321 nW.
+
 An extracted timing model from the leaves' Liberty was the other way to
 build the file. `make block-timing` (`flow/block_timing.tcl`) times the
 same arcs with OpenSTA on the routed block `agate_block`, which is the
