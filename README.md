@@ -713,9 +713,10 @@ implant that mask hints draw.
 the decoder's layout (DRC, LVS, extraction, LEF, originality and the
 committed Tcl, LEF and Verilog model against fresh ones), the `logic` check of its
 extracted netlist at both corners and the decode bench on it. The
-configuration sets the logic check's time a vector to 300 us, the decode
-bench's window at ss, because the macro has no Liberty there and the
-slowest access at ss is 124.5 us. It also gives the check its vectors:
+configuration sets the logic check's time a vector to 200 us, because
+the macro has no Liberty there, and the slowest access at ss is 124.5 us
+into 20 fF where the check loads each wordline with 1 fF. At 300 us
+the check took most of the 2-core CI budget. It also gives the check its vectors:
 the 64 addresses in Gray order with `en_n` low and then with `en_n`
 high, which is every input vector once. The check's own sample of 300
 steps never selected 13 of the wordlines, which it cannot then judge.
