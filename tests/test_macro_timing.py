@@ -163,16 +163,16 @@ def test_senses_follow_the_row_address():
 
 def test_parse_reads_every_kind_of_line():
     text = ("AGATE_WINDOW 0 1 -1e-14 2e-15 -2e-10\n"
-            "AGATE_EDGE 0 1 33 1e-06 1e-07 0.5\n"
+            "AGATE_EDGE 0 1 33 1e-06 1e-07\n"
             "AGATE_LEVELS 0 1 " + " ".join(["0.5"] * ROWS) + "\n")
     windows, edges, levels = characterize.parse_output(text, "case")
     assert windows[(0, 1)] == (-1e-14, 2e-15, -2e-10)
-    assert edges[(0, 1, 33)] == (1e-06, 1e-07, 0.5)
+    assert edges[(0, 1, 33)] == (1e-06, 1e-07)
     assert len(levels[(0, 1)]) == ROWS
 
 
-@pytest.mark.parametrize("line", ["AGATE_EDGE 0 1 33 1e-06 0.5",
-                                  "AGATE_EDGE 0 1 33 1e-06 nan 0.5",
+@pytest.mark.parametrize("line", ["AGATE_EDGE 0 1 33 1e-06",
+                                  "AGATE_EDGE 0 1 33 1e-06 nan",
                                   "AGATE_WINDOW 0 1 x 2e-15 -2e-10",
                                   "AGATE_WINDOW 0 1 -1e-14 2e-15",
                                   "AGATE_LEAK 9 1 2e-10",
@@ -196,7 +196,7 @@ def settled_parse(job, grid, shift_row=None, shift=0.0):
         levels[(0, index)] = tuple(level)
         windows[(0, index)] = (-20e-15, 3e-15, -1e-10)
         for edge in item.edges:
-            edges[(0, index, edge.row)] = (1e-6, 1e-7, 0.0)
+            edges[(0, index, edge.row)] = (1e-6, 1e-7)
     return windows, edges, levels
 
 

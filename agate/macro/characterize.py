@@ -385,8 +385,7 @@ def measure_lines(job, grid, point, starts, half, low, high):
                       f"meas tran t_high when v({out})={number(high)} {way}=1 td={number(start)}",
                       "let delay = t_out - t_in",
                       "let slew = abs(t_high - t_low)",
-                      f"meas tran v_end find v({out}) at={number(end - window * 1e-3)}",
-                      f"echo AGATE_EDGE {point} {index} {edge.row} $&delay $&slew $&v_end"]
+                      f"echo AGATE_EDGE {point} {index} {edge.row} $&delay $&slew"]
     # Every wordline at the end of every window, for the settle check
     for index, start in enumerate(starts):
         when = number(start + window * (1 - 1e-3))
@@ -428,7 +427,7 @@ def parse_output(text, source):
             key = (int(words[1]), int(words[2]))
             windows[key] = tuple(finite(word, source, f"window {key}") for word in words[3:])
         elif kind == "AGATE_EDGE":
-            if len(words) != 7:
+            if len(words) != 6:
                 raise MacroCharError(f"{source}: an edge was not measured: '{line.strip()}'")
             key = (int(words[1]), int(words[2]), int(words[3]))
             edges[key] = tuple(finite(word, source, f"edge {key}") for word in words[4:])
@@ -474,7 +473,7 @@ def judge_job(job, grid, parsed, source):
                 if raw is None:
                     raise MacroCharError(f"{source}: edge to wl_n[{edge.row}] in window "
                                          f"{index} was not printed")
-                delay, transition, _ = raw
+                delay, transition = raw
                 if transition <= 0:
                     raise MacroCharError(f"{source}: wl_n[{edge.row}] in window {index} has "
                                          f"transition {transition:g} s")
