@@ -176,13 +176,13 @@ loads: build/extracted/$(DECODER).spice build/schematic/$(DECODER).spice
 # Routed block
 # ==================================================================
 
-$(BLOCK).v: build/schematic/$(DECODER).spice agate/macro/block.py char/cells.toml
+$(BLOCK).v: build/schematic/$(DECODER).spice agate/block/netlist.py char/cells.toml
 	@mkdir -p $(@D)
-	$(PYTHON) -m agate.macro.block $< --output $@
+	$(PYTHON) -m agate.block.netlist $< --output $@
 
-$(BLOCK)_hd.v: build/schematic/$(DECODER).spice agate/macro/block.py char/cells.toml
+$(BLOCK)_hd.v: build/schematic/$(DECODER).spice agate/block/netlist.py char/cells.toml
 	@mkdir -p $(@D)
-	$(PYTHON) -m agate.macro.block $< --library hd --output $@
+	$(PYTHON) -m agate.block.netlist $< --library hd --output $@
 
 block: $(BLOCK).v $(BLOCK).odb $(BLOCK).def $(BLOCK).gds
 
@@ -249,8 +249,8 @@ $(HD_RUN)/6_final.def: $(BLOCK)_hd.v flow/hd/config.mk flow/hd/constraint.sdc
 	env -u MAKEFLAGS -u MFLAGS $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/hd/config.mk \
 	    > build/hd/flow.log 2>&1 || { tail -40 build/hd/flow.log; exit 1; }
 
-compare-block: $(HD_RUN)/6_final.def $(BLOCK).def $(BUILT_LEF) agate/macro/blockstats.py
-	$(PYTHON) -m agate.macro.blockstats compare --agate $(BLOCK).def \
+compare-block: $(HD_RUN)/6_final.def $(BLOCK).def $(BUILT_LEF) agate/block/stats.py
+	$(PYTHON) -m agate.block.stats compare --agate $(BLOCK).def \
 	    --agate-lef $(TECH_LEF) lef/agate_site.lef $(BUILT_LEF) \
 	    --hd $(HD_RUN)/6_final.def --hd-lef $(HD_LEFS) --tolerance $(UTIL_SPREAD) \
 	    --output doc/block_comparison.rst
@@ -268,7 +268,7 @@ decode: build/schematic/$(DECODER).spice agate/macro/decode.py
 
 # The schematic hierarchy with every leaf from its extraction, which is
 # what the macro's layout will bring to the bench
-$(LEAVES): build/schematic/$(DECODER).spice $(EXTRACTED) agate/macro/leaves.py agate/macro/block.py
+$(LEAVES): build/schematic/$(DECODER).spice $(EXTRACTED) agate/macro/leaves.py agate/block/netlist.py
 	$(PYTHON) -m agate.macro.leaves $< --output $@
 
 decode-leaves: $(LEAVES) agate/macro/decode.py

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from agate.macro import blockstats
+from agate.block import stats as blockstats
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "blockstats"

@@ -1,3 +1,3 @@
 # ------------------------------------------------------------------
-# __init__.py    decoder macro benches and routed block
+# __init__.py    decoder macro generator, benches and views
 # ------------------------------------------------------------------

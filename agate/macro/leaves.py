@@ -7,7 +7,7 @@ import pathlib
 import sys
 
 from agate.characterizer import spice
-from agate.macro.block import BlockError, read_netlist
+from agate.block.netlist import BlockError, read_netlist
 
 TOP       = "agate_decoder_6to64"
 EXTRACTED = "build/extracted"

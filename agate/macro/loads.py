@@ -12,8 +12,8 @@ import textwrap
 
 from agate.characterizer import liberty, spice
 from agate.characterizer.common import CharError
-from agate.macro.block import BlockError, natural, read_netlist
-from agate.macro.blockstats import table
+from agate.block.netlist import BlockError, natural, read_netlist
+from agate.block.stats import table
 from agate.macro.leaves import LeafError, instance_counts, leaves_of
 
 # ==================================================================
