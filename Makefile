@@ -44,7 +44,8 @@ CHARACTER  := agate/characterizer/characterize.py agate/characterizer/common.py 
 
 .PHONY: all schematics layouts lef extract macro liberty verilog views compare block compare-block \
         decode decode-leaves decode-macro loads macro-liberty macro-verilog macro-views \
-        macro-signoff standin top block-timing signoff rules test check clean
+        macro-signoff standin top top-drc block-timing signoff signoff-decoder signoff-library \
+        rules test check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -217,6 +218,15 @@ $(TOP).odb $(TOP).def $(TOP).spef $(TOP).timing.rpt &: flow/agate_top.tcl flow/a
 	    openroad -exit -no_init $< > $(TOP).openroad.log 2>&1 || { tail -20 $(TOP).openroad.log; exit 1; }
 	@grep '^AGATE' $(TOP).openroad.log
 
+# The top's GDS from its DEF, the leaves' GDS and the macro's, through
+# the kit's KLayout deck
+$(TOP).gds: flow/stream.py $(TOP).def $(BUILT_LEF) lef/$(DECODER).lef $(GDS) build/gds/$(DECODER).gds
+	$(PYTHON) flow/stream.py $(TOP).def --lef $(TECH_LEF) lef/agate_site.lef $(BUILT_LEF) \
+	    lef/$(DECODER).lef --gds $(GDS) build/gds/$(DECODER).gds --output $@
+
+top-drc: $(TOP).gds agate/verify/kitdrc.py
+	$(PYTHON) -m agate.verify.kitdrc $< --report $(TOP).drc.lyrdb --threads $(shell nproc)
+
 # The decoder's arcs on the routed block from the leaves' Liberty, with
 # the block's extracted wires and without them
 block-timing: $(BLOCK).timing.rpt
@@ -284,9 +294,15 @@ decode-macro: build/extracted/$(DECODER).spice agate/macro/decode.py
 # Checks
 # ==================================================================
 
+SIGNED_OFF := all $(LIBERTY) $(VERILOG) macro-verilog block
+
 # The library's run comes last, so that its verdict ends the log
-signoff: all $(LIBERTY) $(VERILOG) macro-verilog block
+signoff: signoff-decoder signoff-library
+
+signoff-decoder: $(SIGNED_OFF)
 	signoff run signoff/decoder.toml
+
+signoff-library: $(SIGNED_OFF)
 	signoff run $(CONFIG)
 
 # licon.9 is in neither the kit's deck nor Magic's rules
@@ -296,7 +312,17 @@ rules: layouts
 test:
 	$(PYTHON) -m pytest -q -rs tests
 
-check: signoff standin top loads rules test
+# The parts run one after another, each with its wall time, which the
+# README's budget table quotes. The stand-in reads the decoder sign-off's
+# decode runs, so it follows it.
+CHECKS     := signoff-decoder signoff-library standin top top-drc loads rules test
+
+check:
+	@for part in $(CHECKS); do \
+	    start=$$SECONDS; \
+	    $(MAKE) --no-print-directory $$part || exit 1; \
+	    printf -- '---- check %s: %d s\n' $$part $$((SECONDS - start)); \
+	done
 
 clean:
 	rm -rf build

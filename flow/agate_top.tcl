@@ -15,7 +15,7 @@ set macro_at    {2 5}
 set beyond      {36 1}
 
 # Macro halo and met4 straps, in um
-set halo        {0.92 2.38}
+set halo        {1.84 2.38}
 set strap_width 1.60
 set strap_pitch 13.80
 set strap_inset 1.30
