@@ -164,9 +164,13 @@ macro-signoff: all macro-liberty macro-verilog
 	signoff run signoff/decoder_timing.toml
 
 # OpenSTA and Yosys read the committed Liberty, and one toggle of each
-# input class is simulated again on the extracted macro
+# input class on the extracted macro is held to it. The toggles are
+# simulated in the sessions of the decode bench, so this follows a run
+# of signoff/decoder.toml on the same netlist.
+BENCH_DIR  := build/signoff/decoder/spec/decode
+
 standin: build/extracted/$(DECODER).spice
-	$(PYTHON) -m agate.macro.standin
+	$(PYTHON) -m agate.macro.standin --from-bench $(BENCH_DIR)
 
 # Every internal net against its driver's max_capacitance
 loads: build/extracted/$(DECODER).spice build/schematic/$(DECODER).spice

@@ -330,6 +330,34 @@ def test_default_setup_is_half_a_window():
     assert timing.ramp == pytest.approx(150e-9)
 
 
+@pytest.mark.parametrize("steps, numerics, message", [
+    (0,   "",                "positive whole number"),
+    (2.5, "",                "positive whole number"),
+    (20,  "trtol=1; quit",   "option words"),
+    (20,  "trtol=(1)",       "option words"),
+])
+def test_step_and_numerics_are_checked(steps, numerics, message):
+    corner = decode.read_corner("tt_025C_0v50", ROOT / "char" / "corners.toml")
+    with pytest.raises(DecodeError, match=message):
+        decode.timing_for(corner, steps=steps, numerics=numerics)
+
+
+def test_deck_carries_the_step_and_numerics(tmp_path, monkeypatch):
+    # The largest step is the window over the steps, and the numerics
+    # follow the configured options, so both reach ngspice
+    monkeypatch.chdir(ROOT)
+    corner = decode.read_corner("tt_025C_0v50", ROOT / "char" / "corners.toml")
+    timing = decode.timing_for(corner, steps=20, numerics="klu trtol=1")
+    states, windows = decode.schedule([3, 12], timing)
+    deck = tmp_path / "decode.sp"
+    decode.write_deck(deck, SCHEMATIC, decode.port_names(), corner, None, states,
+                      windows, timing, after=("echo after",))
+    lines = deck.read_text().splitlines()
+    assert lines.index(".option gmin=1e-18") < lines.index(".option klu trtol=1")
+    assert f"tran 1.5e-07 {windows[-1].end:.9g}" in lines
+    assert lines.index("echo decode_written") < lines.index("echo after") < lines.index(".endc")
+
+
 @pytest.mark.parametrize("addresses", [[], [64], [-1]])
 def test_schedule_refuses_bad_addresses(addresses):
     with pytest.raises(DecodeError):
@@ -559,12 +587,12 @@ def test_access_delay_agrees_with_a_second_deck(schematic_run, tmp_path):
     ports = " ".join(decode.node(port) for port in decode.port_names())
     library = spice.models(DecodeError)
     loads = "\n".join(f"Cl{row} wl_n_{row} 0 20f" for row in range(64))
-    start = 2 * timing.window
+    start = timing.window / 2
     deck = tmp_path / "second.sp"
     deck.write_text(f"""* second deck for the access delay of address 12
 .lib {library} tt
 .temp 25
-.option gmin=1e-18
+.option gmin=1e-18 klu
 .include "{SCHEMATIC}"
 Xdut {ports} agate_decoder_6to64
 Vpwr vpwr 0 0.5

@@ -466,3 +466,86 @@ def test_standin_refuses_a_garbled_or_warned_liberty(tmp_path):
 def test_standin_refuses_a_missing_liberty(tmp_path):
     assert standin.main(["--lib-dir", str(tmp_path), "--workdir", str(tmp_path / "work"),
                          "--netlist", str(tmp_path / "none.spice")]) == 1
+
+
+# ==================================================================
+# Stand-in from the decode bench's session
+# ==================================================================
+
+def session_file(folder, name=TT, netlist=None, **changes):
+    # A standin.json as agate.macro.session writes it, for a made-up netlist
+    grid = read_grid(name)
+    netlist = netlist or folder / "macro.spice"
+    if not netlist.exists():
+        netlist.write_text("* made up\n.subckt agate_decoder_6to64 a\n.ends\n")
+    edges = []
+    for item in standin.windows():
+        for edge in item.edges:
+            delay, transition = made_up(grid, edge, *grid.centre)
+            edges.append({"pin": edge.pin, "row": edge.row,
+                          "out": "rise" if edge.rises else "fall",
+                          "delay_ns": delay, "transition_ns": transition})
+    found = {"corner": name, "netlist": str(netlist),
+             "circuit_sha256": standin.circuit_digest(netlist),
+             "centre": list(grid.centre), "edges": edges, **changes}
+    (folder / name).mkdir(parents=True, exist_ok=True)
+    (folder / name / standin.RESULT).write_text(json.dumps(found))
+    return netlist, grid
+
+
+def test_session_figures_are_read_back(tmp_path):
+    netlist, grid = session_file(tmp_path)
+    result = standin.read_session(tmp_path, TT, netlist, grid)
+    assert len(result["edges"]) == 14
+
+
+def test_session_digest_ignores_comment_lines(tmp_path):
+    netlist, grid = session_file(tmp_path)
+    copy = tmp_path / "copy.spice"
+    copy.write_text("* The cells of bench decode\n" + netlist.read_text())
+    assert standin.read_session(tmp_path, TT, copy, grid)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"error": "wl_n[3] is at 120.0 mV at the end of window 2"}, "wl_n\\[3\\] is at 120.0 mV"),
+    ({"corner": SS},                                            "of corner ss_n40C_0v50"),
+    ({"circuit_sha256": "0" * 64},                              "another netlist"),
+    ({"centre": [30, 20]},                                      "not at the centre point"),
+    ({"edges": []},                                             "holds 0 edges, not 14"),
+    ({"edges": None},                                           "holds no edges"),
+])
+def test_session_of_another_run_or_with_an_error_is_refused(tmp_path, changes, message):
+    netlist, grid = session_file(tmp_path, **changes)
+    with pytest.raises(MacroCharError, match=message):
+        standin.read_session(tmp_path, TT, netlist, grid)
+
+
+def test_session_edge_without_figures_is_refused(tmp_path):
+    netlist, grid = session_file(tmp_path)
+    path = tmp_path / TT / standin.RESULT
+    found = json.loads(path.read_text())
+    del found["edges"][3]["transition_ns"]
+    path.write_text(json.dumps(found))
+    with pytest.raises(MacroCharError, match="lacks its figures"):
+        standin.read_session(tmp_path, TT, netlist, grid)
+
+
+def test_missing_or_garbled_session_is_refused(tmp_path):
+    netlist, grid = session_file(tmp_path)
+    with pytest.raises(MacroCharError, match="is missing"):
+        standin.read_session(tmp_path, SS, netlist, read_grid(SS))
+    (tmp_path / TT / standin.RESULT).write_text('{"corner": "tt_025C_0v50", ')
+    with pytest.raises(MacroCharError, match="unreadable"):
+        standin.read_session(tmp_path, TT, netlist, grid)
+
+
+def test_session_adds_the_toggles_with_the_characteriser_numerics(tmp_path):
+    from agate.macro import session
+    grid = read_grid(TT)
+    (tmp_path / standin.RESULT).write_text("stale")
+    lines = session.Standin().lines(grid.corner, tmp_path)
+    assert not (tmp_path / standin.RESULT).exists()
+    assert lines[:2] == ["destroy all", f"option {characterize.NUMERICS}"]
+    assert sum(line.startswith("tran ") for line in lines) == 1
+    assert sum(line.startswith("echo AGATE_EDGE") for line in lines) == 14
+    assert lines[-2:] == ["destroy all", "rusage all"]

@@ -327,8 +327,6 @@ def pwl(points):
 def write_deck(path, job, grid, netlist, ports, options):
     corner = grid.corner
     vdd = corner.vdd
-    half, low, high = (vdd * pct / 100 for pct in (DELAY_PCT, SLEW_LOW, SLEW_HIGH))
-    window = grid.window_ns * 1e-9
 
     lines = [f"* {MACRO} arcs, {job.name} at {corner.name}",
              f".lib {spice.models(MacroCharError)} {corner.process}",
@@ -344,22 +342,33 @@ def write_deck(path, job, grid, netlist, ports, options):
     for pin in INPUTS:
         lines.append(f"V{node(pin)} {node(pin)} 0 PWL({pwl(levels[pin])})")
     for row in range(ROWS):
-        lines.append(f"Cload_{row} {node(output(row))} 0 {first[1]:g}f")
+        lines.append(f"{decode.load_name(row)} {node(output(row))} 0 {first[1]:g}f")
 
     lines += ["", ".control", "set num_threads=1"]
+    lines += control_lines(job, grid)
+    lines += ["quit", ".endc", ".end", ""]
+    pathlib.Path(path).write_text("\n".join(lines))
+
+
+def control_lines(job, grid):
+    # Each point's sources and loads, its transient and its measures, for
+    # a session that holds the macro with decode's sources and loads
+    vdd = grid.corner.vdd
+    half, low, high = (vdd * pct / 100 for pct in (DELAY_PCT, SLEW_LOW, SLEW_HIGH))
+    window = grid.window_ns * 1e-9
+    lines = []
     for number_of_point, (slew, load) in enumerate(job.points):
         levels, starts, stop = waveforms(job, grid, slew)
         for pin in INPUTS:
             flat = " ".join(f"{number(when)} {volts:.6g}" for when, volts in levels[pin])
             lines.append(f"alter @V{node(pin)}[pwl] = [ {flat} ]")
         for row in range(ROWS):
-            lines.append(f"alter Cload_{row} = {load * 1e-15:.6g}")
+            lines.append(f"alter {decode.load_name(row)} = {load * 1e-15:.6g}")
         lines.append(f"tran {number(window / STEPS / 10)} {number(stop)} 0 "
                      f"{number(window / STEPS)}")
         lines += measure_lines(job, grid, number_of_point, starts, half, low, high)
         lines.append("destroy all")
-    lines += ["quit", ".endc", ".end", ""]
-    pathlib.Path(path).write_text("\n".join(lines))
+    return lines
 
 
 def measure_lines(job, grid, point, starts, half, low, high):

@@ -35,7 +35,8 @@ MIDPOINT       = 0.5    # fraction of VDD, delay and edge threshold
 LOAD_FF        = 20     # on every wordline
 WINDOW_SETTLES = 100    # window length in settle_ns of the corner
 SETTLE_WINDOWS = 1      # windows before the first judged state, not judged
-STEPS          = 100    # largest time step, per window
+STEPS          = 10     # largest time step, per window
+NUMERICS       = "klu trtol=1"   # solver and error control beside the configured options
 
 
 class DecodeError(Exception):
@@ -74,13 +75,15 @@ class Timing:
     window: float   # s, from one input event to the next
     ramp:   float   # s, 0% to 100% of an input edge
     setup:  float   # s, from an address change to the next en_n fall
+    steps:  int = STEPS
+    numerics: str = NUMERICS
 
     @property
     def step(self):
-        return self.window / STEPS
+        return self.window / self.steps
 
 
-def timing_for(corner, setup_ns=None):
+def timing_for(corner, setup_ns=None, steps=STEPS, numerics=NUMERICS):
     window = WINDOW_SETTLES * corner.settle_ns * 1e-9
     # Liberty slews are 20% to 80%, so the full ramp is 1/0.6 of one
     ramp = corner.verilog_slew_ns * 1e-9 / 0.6
@@ -88,7 +91,11 @@ def timing_for(corner, setup_ns=None):
     if not -(window - ramp) < setup < window - ramp:
         raise DecodeError(f"setup of {setup * 1e9:g} ns does not fit a window "
                           f"of {window * 1e9:g} ns")
-    return Timing(window, ramp, setup)
+    if not (isinstance(steps, int) and steps > 0):
+        raise DecodeError(f"steps a window must be a positive whole number, not {steps}")
+    if not re.fullmatch(r"(\s*[a-z]+(=[a-z0-9.+-]+)?)*\s*", numerics):
+        raise DecodeError(f"numerics must be ngspice option words, not '{numerics}'")
+    return Timing(window, ramp, setup, steps, numerics.strip())
 
 
 # ==================================================================
@@ -302,11 +309,15 @@ def spice_options(config=CONFIG):
         raise DecodeError(str(error))
 
 
+def load_name(row):
+    return f"Cload_{row}"
+
+
 def pwl(points):
     return " ".join(f"{time:.9g} {volts:.6g}" for time, volts in points)
 
 
-def write_deck(path, netlist, ports, corner, header, states, windows, timing):
+def write_deck(path, netlist, ports, corner, header, states, windows, timing, after=()):
     vdd = corner.vdd
     stop = windows[-1].end
     rows = [f"wl_n_{row}" for row in range(ROWS)]
@@ -314,6 +325,8 @@ def write_deck(path, netlist, ports, corner, header, states, windows, timing):
 
     lines = [f"* decode bench of {MACRO} at {corner.name}"]
     lines += header_lines(corner, header)
+    if timing.numerics:
+        lines.append(f".option {timing.numerics}")
     lines += [f'.include "{pathlib.Path(netlist).resolve()}"',
               "",
               "Xdut " + " ".join(node(port) for port in ports) + f" {MACRO}",
@@ -321,8 +334,8 @@ def write_deck(path, netlist, ports, corner, header, states, windows, timing):
               "Vvgnd vgnd 0 0"]
     for name, points in waveforms(states, windows, timing, vdd).items():
         lines.append(f"V{name} {name} 0 PWL({pwl(points)})")
-    for row in rows:
-        lines.append(f"C{row} {row} 0 {LOAD_FF}f")
+    for row in range(ROWS):
+        lines.append(f"{load_name(row)} wl_n_{row} 0 {LOAD_FF}f")
 
     lines += ["",
               ".control",
@@ -330,8 +343,10 @@ def write_deck(path, netlist, ports, corner, header, states, windows, timing):
               "set wr_singlescale",
               "set wr_vecnames",
               f"tran {timing.step:.6g} {stop:.9g}",
+              "rusage all",
               "wrdata decode.txt " + " ".join(f"v({name})" for name in inputs + rows),
               "echo decode_written",
+              *after,
               ".endc",
               ".end",
               ""]
@@ -547,19 +562,19 @@ def slowest(pairs):
 # ==================================================================
 
 def run(netlist, corner, workdir, addresses=None, header=None, model=MODEL,
-        setup_ns=None):
+        setup_ns=None, steps=STEPS, numerics=NUMERICS, after=()):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     for stale in ("decode.txt", "decode.log", "report.txt"):
         (workdir / stale).unlink(missing_ok=True)
 
     ports = read_ports(netlist)
-    timing = timing_for(corner, setup_ns)
+    timing = timing_for(corner, setup_ns, steps, numerics)
     states, windows = schedule(list(addresses or default_walk()), timing)
     expected = expected_rows(states, model, workdir)
 
     deck = workdir / "decode.sp"
-    names = write_deck(deck, netlist, ports, corner, header, states, windows, timing)
+    names = write_deck(deck, netlist, ports, corner, header, states, windows, timing, after)
 
     if shutil.which("ngspice") is None:
         raise DecodeError("ngspice is not on the PATH")
@@ -587,6 +602,8 @@ def report(result, timing, fallback=False):
     lines = [f"decode of {MACRO} at {result.corner}, generated by agate.macro.decode",
              f"{result.states} judged states, window {timing.window * 1e9:g} ns, "
              f"setup {timing.setup * 1e9:g} ns, {LOAD_FF} fF on every wordline",
+             f"largest time step {timing.step * 1e9:g} ns (window / {timing.steps}), "
+             f"options {timing.numerics or 'as configured'}",
              f"first state held {SETTLE_WINDOWS * timing.window * 1e9:g} ns before "
              "it is judged, not judged in that time",
              "operating point " + ("from ngspice's transient-op fallback" if fallback
@@ -610,13 +627,13 @@ def figures(result):
     access = slowest(result.access)
     release = slowest(result.release)
     if access:
-        lines.append(f"access_ns = {access[1] * 1e9:.4g}")
+        lines.append(f"access_ns = {access[1] * 1e9:.6g}")
     if release:
-        lines.append(f"release_ns = {release[1] * 1e9:.4g}")
+        lines.append(f"release_ns = {release[1] * 1e9:.6g}")
     if math.isfinite(result.lowest_high):
-        lines.append(f"lowest_high_mv = {result.lowest_high * 1e3:.2f}")
+        lines.append(f"lowest_high_mv = {result.lowest_high * 1e3:.4f}")
     if math.isfinite(result.highest_low):
-        lines.append(f"highest_low_mv = {result.highest_low * 1e3:.2f}")
+        lines.append(f"highest_low_mv = {result.highest_low * 1e3:.4f}")
     return "\n".join(lines)
 
 
@@ -645,9 +662,11 @@ def parse_addresses(text):
         raise DecodeError(f"--addresses takes numbers separated by commas, not {text}")
 
 
-def main(argv=None):
+def main(argv=None, companion=None, prog="python3 -m agate.macro.decode"):
+    # A companion adds its own transients to each corner's session, after
+    # the walk, and reads them back from the session's log
     parser = argparse.ArgumentParser(
-        prog="python3 -m agate.macro.decode",
+        prog=prog,
         description=f"Walks every address of {MACRO} with en_n low and high, and "
                     "compares each wordline with the Verilog model.")
     parser.add_argument("--netlist", help="netlist of the macro "
@@ -662,6 +681,12 @@ def main(argv=None):
     parser.add_argument("--setup-ns", type=float,
                         help="time from an address change to en_n falling "
                              "(default half a window)")
+    parser.add_argument("--steps", type=int, default=STEPS,
+                        help=f"largest time step as a fraction of the window "
+                             f"(default {STEPS}, for window / {STEPS})")
+    parser.add_argument("--numerics", default=NUMERICS,
+                        help="ngspice options of the solver and error control, added "
+                             f"to the configured ones (default '{NUMERICS}')")
     parser.add_argument("--model", default=MODEL,
                         help=f"Verilog model (default {MODEL})")
     args = parser.parse_args(argv)
@@ -691,10 +716,16 @@ def main(argv=None):
                 return pathlib.Path(os.environ["SIGNOFF_DIR"])
             return pathlib.Path(WORK) / pathlib.Path(netlist).stem / corner.name
 
+        def session(corner):
+            after = companion.lines(corner, folder(corner)) if companion else ()
+            result = run(netlist, corner, folder(corner), addresses, header, args.model,
+                         args.setup_ns, args.steps, args.numerics, after)
+            if companion:
+                companion.finish(corner, netlist, folder(corner))
+            return result
+
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
-            jobs = [pool.submit(run, netlist, corner, folder(corner), addresses,
-                                header, args.model, args.setup_ns)
-                    for corner in corners]
+            jobs = [pool.submit(session, corner) for corner in corners]
             results = [job.result() for job in jobs]
     except DecodeError as error:
         print(f"decode: {error}", file=sys.stderr)

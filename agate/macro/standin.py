@@ -9,6 +9,8 @@
 
 import argparse
 import concurrent.futures
+import hashlib
+import json
 import pathlib
 import shutil
 import subprocess
@@ -22,6 +24,7 @@ from agate.macro.characterize import (BITS, MACRO, Edge, Job, MacroCharError, Wi
 
 LIB_DIR   = "lib"
 WORK      = "build/standin"
+RESULT    = "standin.json"   # written by agate.macro.session in each corner's folder
 CORNERS   = ("tt_025C_0v50", "ss_n40C_0v50")
 
 TOLERANCE = 0.05        # of the simulated figure
@@ -127,10 +130,58 @@ def lookup_for(path, grid):
 
 
 # ==================================================================
+# Figures from the decode bench's session
+# ==================================================================
+
+def circuit_digest(netlist):
+    # Comment lines aside, since signoff heads its copy with one of its own
+    path = pathlib.Path(netlist)
+    if not path.is_file():
+        raise MacroCharError(f"netlist {path} is missing")
+    digest = hashlib.sha256()
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.startswith("*"):
+            digest.update(line.encode() + b"\n")
+    return digest.hexdigest()
+
+
+def read_session(folder, name, netlist, grid):
+    path = pathlib.Path(folder) / name / RESULT
+    if not path.is_file():
+        raise MacroCharError(f"{path} is missing; the decode bench's session at {name} "
+                             f"did not run or did not finish")
+    try:
+        found = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MacroCharError(f"{path}: unreadable ({error})") from None
+    if not isinstance(found, dict):
+        raise MacroCharError(f"{path}: unreadable")
+    if found.get("error"):
+        raise MacroCharError(f"{path}: {found['error']}")
+    if found.get("corner") != name:
+        raise MacroCharError(f"{path} is of corner {found.get('corner')}, not {name}")
+    if found.get("circuit_sha256") != circuit_digest(netlist):
+        raise MacroCharError(f"{path} was simulated on another netlist than {netlist}")
+    if tuple(found.get("centre") or ()) != tuple(grid.centre):
+        raise MacroCharError(f"{path} was simulated at {found.get('centre')}, "
+                             f"not at the centre point {list(grid.centre)}")
+    edges = found.get("edges")
+    wanted = sum(len(window.edges) for window in windows())
+    if not isinstance(edges, list) or len(edges) != wanted:
+        raise MacroCharError(f"{path} holds {len(edges) if isinstance(edges, list) else 'no'} "
+                             f"edges, not {wanted}")
+    for edge in edges:
+        if not isinstance(edge, dict) or not all(
+                key in edge for key in ("pin", "row", "out", "delay_ns", "transition_ns")):
+            raise MacroCharError(f"{path}: an edge lacks its figures")
+    return {"edges": edges, "seconds": 0.0}
+
+
+# ==================================================================
 # Runs
 # ==================================================================
 
-def check_corner(name, netlist, lib_dir, workdir, options):
+def check_corner(name, netlist, lib_dir, workdir, options, bench=None):
     grid = read_grid(name)
     path = pathlib.Path(lib_dir) / f"{MACRO}_{name}.lib"
     if not path.is_file():
@@ -141,11 +192,16 @@ def check_corner(name, netlist, lib_dir, workdir, options):
     read_with_yosys(path)
     lookup = lookup_for(path, grid)
 
-    ports = spice.read_ports(netlist, MACRO, MacroCharError)
-    result = characterize.run_job(job(grid), grid, netlist, ports, options, folder)
+    if bench:
+        result = read_session(bench, name, netlist, grid)
+        where = f"in the decode bench's session ({pathlib.Path(bench) / name})"
+    else:
+        ports = spice.read_ports(netlist, MACRO, MacroCharError)
+        result = characterize.run_job(job(grid), grid, netlist, ports, options, folder)
+        where = f"in {result['seconds']:.0f} s"
     lines, misses = compare(result["edges"], lookup)
     header = [f"{name}: {path} read by OpenSTA and Yosys with no warning",
-              f"{name}: {len(result['edges'])} edges simulated in {result['seconds']:.0f} s "
+              f"{name}: {len(result['edges'])} edges simulated {where} "
               f"at {grid.centre[0]:g} ns and {grid.centre[1]:g} fF"]
     return header + [f"{name}: {line}" for line in lines], misses
 
@@ -158,15 +214,20 @@ def main(argv=None):
     parser.add_argument("--lib-dir", default=LIB_DIR)
     parser.add_argument("--workdir", default=WORK)
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--from-bench", metavar="FOLDER",
+                        help="take the toggles from the decode bench's sessions, one "
+                             "folder a corner under FOLDER (python3 -m agate.macro.session), "
+                             "instead of simulating them here")
     args = parser.parse_args(argv)
 
     try:
-        if shutil.which("ngspice") is None:
+        if not args.from_bench and shutil.which("ngspice") is None:
             raise MacroCharError("ngspice is not on the PATH")
         options = common.spice_options(characterize.CONFIG)
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(args.corners)) as pool:
             jobs = [pool.submit(check_corner, name, args.netlist, args.lib_dir,
-                                args.workdir, options) for name in args.corners]
+                                args.workdir, options, args.from_bench)
+                    for name in args.corners]
             results = [job.result() for job in jobs]
     except (MacroCharError, common.CharError) as error:
         print(f"standin: {error}", file=sys.stderr)
