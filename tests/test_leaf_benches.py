@@ -9,9 +9,13 @@ import subprocess
 
 import pytest
 
+from agate.characterizer import common
+
 ROOT      = pathlib.Path(__file__).parent.parent
 BENCHES   = ROOT / "benches"
 EXTRACTED = ROOT / "build" / "extracted"
+SIGNOFF   = ROOT / "build" / "signoff" / "library" / "spec"
+CONFIG    = ROOT / "signoff" / "library.toml"
 MODELS    = "sky130A/libs.tech/combined/sky130.lib.spice"
 CELLS     = ("agate_inv_1", "agate_nand3_1", "agate_nor3_1")
 FIGURE    = re.compile(r"^(\w+_(?:ns|pa)) = (\S+)$", re.MULTILINE)
@@ -34,16 +38,19 @@ def bench_deck(name, process, temp, cells=CELLS):
     header = [title,
               f".lib {models()} {process}",
               f".temp {temp}",
+              f".option {common.spice_options(CONFIG)}",
               ".param vdd = 0.5"]
     header += [f'.include "{EXTRACTED / cell}.spice"' for cell in cells]
     return "\n".join(header) + "\n" + body
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    done = ngspice(tmp_path_factory.mktemp("bench"), bench_deck("leaf_delay", "ss", -40))
-    assert done.returncode == 0, done.stdout + done.stderr
-    return {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+def bench():
+    # The figures that signoff/library.toml judged at ss and -40 C, read
+    # from its run rather than simulated again
+    log = SIGNOFF / "leaf_delay" / "ss_n40C_0v50" / "run.log"
+    assert log.is_file(), f"{log} is missing (run make signoff first)"
+    return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
 
 
 # ==================================================================
@@ -56,6 +63,7 @@ SECOND = """\
 * NOR3 stage for the delay cross-check
 .lib {models} ss
 .temp -40
+.option {options}
 .include "{extracted}/agate_inv_1.spice"
 .include "{extracted}/agate_nor3_1.spice"
 Vdd vdd 0 0.5
@@ -89,7 +97,8 @@ def crossings(times, values, level):
 @pytest.fixture(scope="module")
 def second(tmp_path_factory):
     folder = tmp_path_factory.mktemp("second")
-    done = ngspice(folder, SECOND.format(models=models(), extracted=EXTRACTED))
+    done = ngspice(folder, SECOND.format(models=models(), extracted=EXTRACTED,
+                                         options=common.spice_options(CONFIG)))
     assert done.returncode == 0, done.stdout + done.stderr
 
     rows = [line.split() for line in (folder / "waves.txt").read_text().splitlines()
@@ -143,6 +152,7 @@ GROUND_SIDE = """\
 * NOR3 and NAND3 ground current for the leakage cross-check
 .lib {models} tt
 .temp 125
+.option {options}
 .include "{extracted}/agate_nand3_1.spice"
 .include "{extracted}/agate_nor3_1.spice"
 Vdd vdd 0 0.5
@@ -162,7 +172,8 @@ print nor_ground nand_ground
 
 
 def test_leakage_against_ground_current(leakage, tmp_path):
-    done = ngspice(tmp_path, GROUND_SIDE.format(models=models(), extracted=EXTRACTED))
+    done = ngspice(tmp_path, GROUND_SIDE.format(models=models(), extracted=EXTRACTED,
+                                                options=common.spice_options(CONFIG)))
     assert done.returncode == 0, done.stdout + done.stderr
     values = [float(value) for value in
               re.findall(r"^\w+_ground = (\S+)$", done.stdout, re.MULTILINE)]

@@ -6,17 +6,18 @@ import os
 import pathlib
 import re
 import subprocess
-import sys
 
 import pytest
 
-from agate.characterizer import spice
+from agate.characterizer import common, spice
 from agate.verify import levels
 from agate.verify.levels import LevelsError, Point
 
-CASES = pathlib.Path(__file__).parent / "cases" / "levels"
-NAND3 = CASES / "agate_nand3_1.spice"
-INV   = CASES / "agate_inv_1.spice"
+ROOT    = pathlib.Path(__file__).parent.parent
+CASES   = pathlib.Path(__file__).parent / "cases" / "levels"
+NAND3   = CASES / "agate_nand3_1.spice"
+INV     = CASES / "agate_inv_1.spice"
+SIGNOFF = ROOT / "build" / "signoff" / "library" / "spec" / "levels_nand3_1" / "tt_025C_0v50"
 
 
 def low(level, process="tt", temp=25, vector=(1,)):
@@ -234,23 +235,21 @@ def test_ngspice_exit_code_fails(replay):
 # ==================================================================
 
 @pytest.fixture(scope="module")
-def nand3_run(tmp_path_factory):
-    workdir = tmp_path_factory.mktemp("nand3")
-    done = subprocess.run(
-        [sys.executable, "-m", "agate.verify.levels", "--cell", "agate_nand3_1",
-         "--netlist", str(NAND3), "--workdir", str(workdir)],
-        cwd=pathlib.Path(__file__).parent.parent, capture_output=True, text=True)
-    return done, workdir
+def nand3_run():
+    # signoff/library.toml runs the bench on the extracted NAND3, so its
+    # run folder is read rather than the bench run again
+    log = SIGNOFF / "command.log"
+    assert log.is_file(), f"{log} is missing (run make signoff first)"
+    return log.read_text(), SIGNOFF
 
 
 def test_bench_prints_figures(nand3_run):
-    done, workdir = nand3_run
-    assert done.returncode == 0, done.stderr
-    values = figures(done.stdout)
+    text, workdir = nand3_run
+    values = figures(text)
     assert values["vectors"] == 80
     assert values["failing_vectors"] == 0
     assert 0 < values["worst_margin_mv"] < 50
-    assert "worst: fs, 125 C, A=1 B=1 C=1" in done.stderr
+    assert "worst: fs, 125 C, A=1 B=1 C=1" in text
     assert (workdir / "levels.txt").is_file()
 
 
@@ -267,6 +266,7 @@ CROSS_CHECK = """\
 .lib {library} fs
 .include "{netlist}"
 .temp 125
+.option {options}
 Xdut in in in out 0 0 vdd vdd agate_nand3_1
 Vin  in  0 0.5
 Vvdd vdd 0 0.5
@@ -281,8 +281,7 @@ print v(out)
 
 
 def test_nand3_low_level_against_plain_op(nand3_run, tmp_path):
-    done, workdir = nand3_run
-    assert done.returncode == 0, done.stderr
+    text, workdir = nand3_run
     row = next(line for line in (workdir / "levels.txt").read_text().splitlines()
                if re.match(r"fs\s+125\s+A=1 B=1 C=1\s", line))
     bench_level = float(row.split()[-3]) * 1e-3
@@ -290,8 +289,9 @@ def test_nand3_low_level_against_plain_op(nand3_run, tmp_path):
     deck = tmp_path / "cross_check.sp"
     deck.write_text(CROSS_CHECK.format(
         library=pathlib.Path(os.environ["PDK_ROOT"]) / spice.MODELS,
-        netlist=NAND3.resolve()))
-    plain = subprocess.run(["ngspice", "-b", "-n", deck.name], cwd=tmp_path,
+        netlist=(workdir / "cells.spice").resolve(),
+        options=common.spice_options(ROOT / "signoff" / "library.toml")))
+    plain = subprocess.run(["ngspice", "-b", "-n", "-D", "ngbehavior=hsa", deck.name], cwd=tmp_path,
                            capture_output=True, text=True)
     assert plain.returncode == 0, plain.stdout + plain.stderr
     plain_level = float(re.search(r"^v\(out\) = (\S+)$", plain.stdout,
