@@ -10,7 +10,7 @@ import subprocess
 
 import pytest
 
-from agate.characterizer import characterize, common, liberty, verilog
+from agate.characterizer import characterize, common, liberty, spice, verilog
 from agate.characterizer.common import Arc, CharError
 from agate.characterizer.characterize import Point
 
@@ -260,6 +260,46 @@ def test_netlist_without_ends_fails():
 def test_netlist_of_another_cell_fails():
     with pytest.raises(CharError, match="not one"):
         common.read_ports(CASES / "no_ends_agate_inv_1.spice", "agate_inv_4")
+
+
+def kit_with(tmp_path, monkeypatch, text):
+    # A stand-in kit whose combined library holds the given text
+    library = tmp_path / spice.MODELS
+    library.parent.mkdir(parents=True)
+    (library.parent / "models.spice").write_text("* models\n")
+    library.write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return library
+
+
+def test_model_lines_are_the_section_of_the_process():
+    # The kit's ss section holds five parameters and thirteen includes,
+    # each of a file that exists
+    lines = spice.model_lines("ss", CharError)
+    assert sum(line.startswith(".param ") for line in lines) == 5
+    includes = [line for line in lines if line.startswith(".include ")]
+    assert len(includes) == 13
+    assert any(line.endswith('/continuous/parameters_fet_ss.spice"') for line in includes)
+    assert not any("_tt." in line or "/tt" in line for line in includes)
+
+
+def test_model_lines_refuse_a_missing_or_broken_section(tmp_path, monkeypatch):
+    kit_with(tmp_path, monkeypatch, ".lib tt\n.include models.spice\n.endl tt\n")
+    assert spice.model_lines("tt", CharError)[0].endswith('/models.spice"')
+    with pytest.raises(CharError, match="no complete section ss"):
+        spice.model_lines("ss", CharError)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".lib tt\n.include models.spice\n",                   "no complete section tt"),
+    (".lib tt\n.include absent.spice\n.endl tt\n",        "absent.spice is missing"),
+    (".lib tt\n.lib other.spice ss\n.endl tt\n",          "unexpected line"),
+    (".lib tt\n.include models.spice\n.endl ss\n",        "another section"),
+])
+def test_model_lines_refuse_a_garbled_section(tmp_path, monkeypatch, text, message):
+    kit_with(tmp_path, monkeypatch, text)
+    with pytest.raises(CharError, match=message):
+        spice.model_lines("tt", CharError)
 
 
 def test_output_is_read():

@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from agate.characterizer import common
+from agate.characterizer import common, spice
 
 ROOT      = pathlib.Path(__file__).parent.parent
 BENCHES   = ROOT / "benches"
@@ -36,7 +36,7 @@ def ngspice(folder, text):
 def bench_deck(name, process, temp, cells=CELLS):
     title, body = (BENCHES / f"{name}.sp").read_text().split("\n", 1)
     header = [title,
-              f".lib {models()} {process}",
+              *spice.model_lines(process, RuntimeError),
               f".temp {temp}",
               f".option {common.spice_options(CONFIG)}",
               ".param vdd = 0.5"]

@@ -203,7 +203,7 @@ def test_ngspice_error_fails(output):
 def replay(tmp_path, monkeypatch):
     kit = tmp_path / "kit"
     (kit / spice.MODELS).parent.mkdir(parents=True)
-    (kit / spice.MODELS).write_text("")
+    (kit / spice.MODELS).write_text(".lib tt\n.param corner_factor=1\n.endl tt\n")
     monkeypatch.setenv("PDK_ROOT", str(kit))
 
     def install(code):

@@ -64,10 +64,6 @@ def first_window(corner, point_slew, load_ff):
     return 1.1 * ramp + 3 * corner.settle_ns * (load_ff + 2)
 
 
-def models():
-    return spice.models(CharError)
-
-
 def number(value):
     return f"{value:.6e}"
 
@@ -105,7 +101,7 @@ def write_deck(path, cell, corner, ports, netlist, points, leakage, options="", 
     y = OUTPUT.lower()
 
     lines = [f"* {cell.name} at {corner.name}",
-             f".lib {models()} {corner.process}",
+             *spice.model_lines(corner.process, CharError),
              f'.include "{pathlib.Path(netlist).resolve()}"',
              f".temp {corner.temp:g}",
              f".option {options}" if options else "",

@@ -18,6 +18,37 @@ def models(error):
     return library
 
 
+def model_lines(process, error):
+    # The library's section for one process corner, as the parameters and
+    # includes that it holds. ngspice's .lib reads far more than the one
+    # section and spends about 10 s a session on it, where these lines
+    # load the same model files in under a second.
+    library = models(error)
+    lines, inside = [], False
+    for number, line in enumerate(library.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if not inside:
+            inside = keyword == ".lib" and words[1:] == [process]
+            continue
+        if keyword == ".endl":
+            if words[1:] not in ([], [process]):
+                raise error(f"{library}:{number}: .endl of another section in {process}")
+            return lines
+        if keyword == ".param":
+            lines.append(line.strip())
+        elif keyword == ".include" and len(words) == 2:
+            path = library.parent / words[1].strip("'\"")
+            if not path.is_file():
+                raise error(f"{library}:{number}: {path} is missing")
+            lines.append(f'.include "{path}"')
+        else:
+            raise error(f"{library}:{number}: unexpected line in section {process}: {line.strip()}")
+    raise error(f"{library} has no complete section {process}")
+
+
 def logical_lines(text):
     # Continuation lines joined to the line they continue
     lines = []

@@ -329,7 +329,7 @@ def write_deck(path, job, grid, netlist, ports, options):
     vdd = corner.vdd
 
     lines = [f"* {MACRO} arcs, {job.name} at {corner.name}",
-             f".lib {spice.models(MacroCharError)} {corner.process}",
+             *spice.model_lines(corner.process, MacroCharError),
              f'.include "{pathlib.Path(netlist).resolve()}"',
              f".temp {corner.temp:g}",
              f".option {NUMERICS}" + (f" {options}" if options else ""),

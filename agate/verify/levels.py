@@ -14,7 +14,7 @@ import shutil
 import subprocess
 import sys
 
-from agate.characterizer import spice
+from agate.characterizer import common, spice
 
 # ==================================================================
 # Conditions
@@ -22,6 +22,7 @@ from agate.characterizer import spice
 
 VDD          = 0.50
 PROCESSES    = ("tt", "ss", "ff", "sf", "fs")
+CONFIG       = "signoff/library.toml"
 TEMPERATURES = (-40, 125)
 LOW_LIMIT    = 0.1      # fraction of VDD, highest passing low level
 HIGH_LIMIT   = 0.9      # fraction of VDD, lowest passing high level
@@ -144,18 +145,23 @@ def check_ports(ports, cell, name, netlist):
 # Deck
 # ==================================================================
 
-def models():
-    return spice.models(LevelsError)
+def options():
+    try:
+        return common.spice_options(CONFIG)
+    except common.CharError as error:
+        raise LevelsError(str(error))
 
 
-def write_deck(path, name, cell, ports, netlist, process, library):
+def write_deck(path, name, cell, ports, netlist, process, settings=""):
     drive = {pin: 0.0 for pin in cell.inputs + GROUNDS}
     drive.update({pin: VDD for pin in SUPPLIES})
 
-    lines = [
-        f"* levels of {name} at {process}, {VDD:.2f} V, "
-        + " and ".join(f"{temp} C" for temp in TEMPERATURES),
-        f".lib {library} {process}",
+    lines = [f"* levels of {name} at {process}, {VDD:.2f} V, "
+             + " and ".join(f"{temp} C" for temp in TEMPERATURES)]
+    lines += spice.model_lines(process, LevelsError)
+    if settings:
+        lines.append(f".option {settings}")
+    lines += [
         f'.include "{pathlib.Path(netlist).resolve()}"',
         "",
         "Xdut " + " ".join(port.lower() for port in ports) + f" {name}",
@@ -240,10 +246,11 @@ class Run:
 
 
 def ngspice(run):
-    # Skip every .spiceinit (-n), so a user's own settings cannot reach the run
+    # Skip every .spiceinit (-n), so a user's own settings cannot reach the
+    # run, and use the HSPICE mode in which signoff runs its decks
     run.log.unlink(missing_ok=True)
     with open(run.log, "w") as log:
-        done = subprocess.run(["ngspice", "-b", "-n", run.deck.name],
+        done = subprocess.run(["ngspice", "-b", "-n", "-D", "ngbehavior=hsa", run.deck.name],
                               cwd=run.folder, stdin=subprocess.DEVNULL,
                               stdout=log, stderr=subprocess.STDOUT)
     return done.returncode
@@ -253,13 +260,13 @@ def prepare(name, netlist, workdir, processes):
     cell = cell_for(name)
     ports = read_ports(netlist, name)
     check_ports(ports, cell, name, netlist)
-    library = models()
+    settings = options()
 
     runs = []
     for process in processes:
         run = Run(name, process, pathlib.Path(workdir) / process)
         run.folder.mkdir(parents=True, exist_ok=True)
-        write_deck(run.deck, name, cell, ports, netlist, process, library)
+        write_deck(run.deck, name, cell, ports, netlist, process, settings)
         runs.append(run)
     return runs
 
