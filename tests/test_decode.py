@@ -484,8 +484,8 @@ def test_own_header_follows_the_corner(monkeypatch):
     monkeypatch.chdir(ROOT)
     corner = decode.read_corner("ss_n40C_0v50", ROOT / "char" / "corners.toml")
     lines = decode.header_lines(corner, None)
-    assert re.fullmatch(r"\.lib \S+/combined/sky130\.lib\.spice ss", lines[0])
-    assert lines[1:] == [".temp -40", ".option gmin=1e-18"]
+    assert lines[:-2] == spice.model_lines("ss", DecodeError)
+    assert lines[-2:] == [".temp -40", ".option gmin=1e-18"]
 
 
 def test_signoff_header_is_included_instead(tmp_path):

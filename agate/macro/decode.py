@@ -35,8 +35,8 @@ MIDPOINT       = 0.5    # fraction of VDD, delay and edge threshold
 LOAD_FF        = 20     # on every wordline
 WINDOW_SETTLES = 100    # window length in settle_ns of the corner
 SETTLE_WINDOWS = 1      # windows before the first judged state, not judged
-STEPS          = 10     # largest time step, per window
-NUMERICS       = "klu trtol=1"   # solver and error control beside the configured options
+STEPS          = 100    # largest time step, per window
+NUMERICS       = "klu"  # solver and error control beside the configured options
 
 
 class DecodeError(Exception):
@@ -294,8 +294,7 @@ def read_ports(netlist):
 def header_lines(corner, header):
     if header:
         return [f'.include "{pathlib.Path(header).resolve()}"']
-    library = spice.models(DecodeError)
-    lines = [f".lib {library} {corner.process}", f".temp {corner.temp:g}"]
+    lines = spice.model_lines(corner.process, DecodeError) + [f".temp {corner.temp:g}"]
     options = spice_options()
     if options:
         lines.append(f".option {options}")
