@@ -44,6 +44,11 @@ The macro's timing views were checked while they were built, with
 ngspice trials of the characteriser's numerics on the extracted macro,
 draft files run through ``signoff run --only liberty,arcs`` and OpenSTA
 on the routed block, which gave five cases (T1 to T5).
+The plan of the variants and the CI budget was reviewed the same way
+once the macro was signed off, by a reader of the requirements, the plan
+and the help of ``signoff``, who probed a draft configuration with
+``signoff validate`` and gave five cases (V1 to V5). The variants then
+became generated macros signed off at the transistor level.
 
 1. Findings
 ===========
@@ -715,3 +720,59 @@ not built yet, the work that will bring it is named.
      - The macro's Liberty is characterised by arc classes on the
        extracted macro, not written by OpenSTA.
      - ``make block-timing``; README section 4.5
+   * - V1
+     - The block kind of ``signoff`` times every mode at a slow corner
+       with maximum RC and a fast one with minimum RC. Only tt and ss at
+       0.50 V exist for the leaves and the macro, so a variant built as
+       a block of leaves around the macro cannot be timed.
+     - high
+     - The dual-port variant is a generated macro in a configuration of
+       kind cells, like the single-port macro.
+     - The dual-port variant's configuration, which comes with that
+       variant
+   * - V2
+     - A block needs a buffer or inverter at every port that switches.
+       ``ra``, ``wa`` and the enables meet select gates and the 64
+       wordlines meet only macro pins, so all 78 ports fail, and an x1
+       gate cannot drive a 13 fF to 20 fF address pin within its slew at
+       ss.
+     - high
+     - As V1. Inside the variant every net stays within its driver's
+       ``max_capacitance``.
+     - ``make loads`` on the variant, which comes with that variant
+   * - V3
+     - With write priority, a write that starts during a read moves the
+       address while the merged enable stays asserted. At ss, from
+       ``ra`` = 1 to ``wa`` = 62, row 63 asserts in 94.2 us through
+       ``addr[2]`` while row 1 releases in 93.0 us through ``addr[0]``,
+       so a wrong row is written unless 1.2 us of 94 us holds.
+     - high
+     - A simultaneous request asserts no row. The merged enable negates
+       before any selected bit moves and asserts after the selected
+       address settles, and a port switch is simulated on the extracted
+       variant with the decode bench's pulse rule.
+     - The port-switch walk of the variant's decode bench at tt and ss,
+       which comes with that variant
+   * - V4
+     - The 2-core steps of ``.ci/run`` added to 48 minutes. The decode
+       bench's largest step alone held it near 15 minutes, so six leaves
+       and a variant left 7 to 9 minutes of the 60.
+     - medium
+     - A convergence study kept the decode bench's largest step at a
+       hundredth of the window, because every longer step or looser
+       tolerance moved a figure by 1% or more, and added the KLU solver.
+       The stand-in's toggles run in the decode bench's sessions, the
+       project's decks load the model files without ``.lib``, and tests
+       that repeated a CI run read its output. ``.ci/run`` took 38.0
+       minutes on 2 cores, with signoff's ``logic`` check holding 31 of
+       them. The variant's cost is measured when it lands.
+     - README section 4.8 (the convergence study) and section 10 (the
+       budget table), from the 2-core run of ``.ci/run``
+   * - V5
+     - The routed top kept a 0.92 um halo around the macro, so the taps
+       placed beside it left 0.54 um between the two N-wells against the
+       1.27 um of nwell.2a. The kit's KLayout deck gave 328 nwell.2a
+       errors on the top's GDS.
+     - medium
+     - The top's halo is 1.84 um, and the same deck gives no error.
+     - ``make top-drc`` in CI

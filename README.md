@@ -264,6 +264,8 @@ within its band, so a row that pulses while it is not addressed fails,
 and one that changes must cross mid-supply exactly once. The window is
 100 times the corner's `settle_ns` of `char/corners.toml` (3 us at tt,
 300 us at ss), and the input ramps are the corner's Verilog slew. The
+transient's largest step is a hundredth of the window, and it is solved
+with KLU (section 4.8). The
 inputs hold the walk's first state for one window before it is first
 judged, and nothing is judged in that window, so that no figure depends
 on the initial operating point. With gmin at 1e-18 ngspice reaches that
@@ -276,7 +278,9 @@ combinations at 128. The table below gives the bench's figures on the
 extracted macro from `make decode-macro CORNER="tt_025C_0v50 ss_n40C_0v50"`
 on the layout as first committed (71cce9a), beside those on the
 schematic from `make decode` with the same corners and the schematic's
-figures before the line buffers (at 6953b4f).
+figures before the line buffers (at 6953b4f). The bench with KLU gives
+the same extracted figures to six digits (1164.14 ns and 878.298 ns at
+tt, 124.472 us and 89.5927 us at ss, section 4.8).
 
 | corner         | netlist             | errors | access (en_n to wl_n falling) | release (en_n to wl_n rising) |
 |----------------|---------------------|-------:|------------------------------:|------------------------------:|
@@ -498,13 +502,45 @@ pins, area, senses and every arc are present, the `specify` delays lie
 within their tables, and the committed files equal the built ones. In
 CI, `make standin` (`python3 -m agate.macro.standin`) stands in for the
 whole run. It fails unless OpenSTA and Yosys read each committed file
-without a warning, and then simulates, on the extracted macro at both
+without a warning, and then compares, on the extracted macro at both
 corners and at the centre point, one toggle of each address bit (the
 rising edge of the row left and the falling edge of the row reached)
-and `en_n` rising and falling, with the characteriser's models and
+and `en_n` rising and falling, simulated with the characteriser's
 options. All 28 delays and transitions must agree with the committed
-entries within 5% or 2 ps. It took 3.6 minutes on 8 cores, and its
-largest difference was 0.43%.
+entries within 5% or 2 ps.
+
+The toggles are simulated in the decode bench's ngspice sessions of
+`signoff run signoff/decoder.toml`, so that the extracted macro is
+loaded once a corner. The sign-off's bench command,
+`python3 -m agate.macro.session`, runs the decode walk and then, in the
+same session, the stand-in's transient with the characteriser's
+options (`klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+abstol=1e-13`, set by `option` after the walk), and leaves the figures
+in `standin.json` in each corner's folder under
+`build/signoff/decoder/spec/decode/`. `make standin` reads them with
+`--from-bench` and refuses a file that is missing, names another corner
+or centre point, holds an error or was simulated on another netlist
+than `build/extracted/agate_decoder_6to64.spice` (comment lines aside).
+Without `--from-bench` it runs its own session at each corner, as
+before.
+
+The table below gives the stand-in's transient at each corner inside
+the decode bench's session of the 2-core CI run at 9190d08 (the
+difference of ngspice's `rusage all` before and after it in
+`decode.log`), and the stand-in's own sessions on 8 cores shared with
+two other runs (`python3 -m agate.macro.standin`, in the working tree
+before 91165b0). The 28 figures of the two agreed to every printed
+digit, and the largest difference from the committed Liberty was
+0.43% (`addr[1]` to `wl_n[46]`, fall, at ss).
+
+| corner       | transient in the decode session | own session, with loading |
+|--------------|--------------------------------:|--------------------------:|
+| tt_025C_0v50 |                           106 s |                      99 s |
+| ss_n40C_0v50 |                           112 s |                     131 s |
+
+The session saves the stand-in its own loading of the macro, about 8 s
+a corner with the models named file by file as signoff names them, and
+`make standin` itself now takes about a second.
 
 The Verilog model keeps the behavioural source
 `cells/agate_decoder_6to64/agate_decoder_6to64.v` and adds one
@@ -521,7 +557,8 @@ decode bench and the tests compile the model without it.
 from `agate_inv_4` cells and brings `wl_n[63:0]` to ports. The inverters
 make the top's inputs the complements, `addr_n[5:0]` and `en`. OpenROAD
 reads the kit's technology LEF with `agate_site`, the leaves' and the
-macro's LEF and Liberty, cuts rows around the macro with a halo, places
+macro's LEF and Liberty, cuts rows around the macro with a halo of
+1.84 um at its sides and one row above and below, places
 and routes the inverters to the macro's pins, joins the macro's met2
 straps to a met4 grid, and extracts the wires with OpenRCX. OpenSTA then
 reports the worst path from `en` and from any address input at both
@@ -532,26 +569,104 @@ lie off the met2 track grid at the 0.34 um pitch of the lines, and the
 router reaches each of them from below all the same. `make check` runs
 it, in about 6 s.
 
+The halo keeps the N-well of the taps that `tapcell` places beside the
+macro 1.27 um (nwell.2a) from the macro's own. With the earlier halo of
+0.92 um the gap was 0.54 um, and the kit's KLayout deck found 328
+nwell.2a errors on the top's GDS (design review V5). `make top-drc`
+streams the top's GDS from its DEF and the cells' and macro's GDS
+(`flow/stream.py`) and runs the kit's deck
+(`libs.tech/klayout/drc/sky130A_mr.drc`, front end, back end and grid
+rules) through `python3 -m agate.verify.kitdrc`, which fails on any
+violation or on a missing or unreadable report. `make check` runs it,
+and it finds no violation with the 1.84 um halo.
+
 The worst `en` path in `make top` is compared below with the decode
 bench's access on the extracted macro plus the inverter's delay from
 the top's report.
 
 | corner       | `make top`, `en` to `wl_n[33]` | inverter | macro, from Liberty | decode bench access plus inverter |
 |--------------|-------------------------------:|---------:|--------------------:|----------------------------------:|
-| tt_025C_0v50 |                      1199.8 ns |  73.3 ns |           1126.5 ns |                         1237.3 ns |
+| tt_025C_0v50 |                      1199.6 ns |  73.2 ns |           1126.4 ns |                         1237.3 ns |
 | ss_n40C_0v50 |                      127.6 us |  7.6 us  |            120.0 us |                          132.1 us |
 
 The top is 3.0% and 3.4% faster, because the inverter hands `en_n` an
 edge of 18 ns at tt and 1.5 us at ss, against the bench's 90 ns and
 9 us. Those edges lie below the grid's first slew, and OpenSTA
 extrapolates the tables there without a warning. The worst address
-path runs from `addr_n[0]` to `wl_n[6]`, 1268.3 ns at tt and 131.4 us
+path runs from `addr_n[0]` to `wl_n[6]`, 1267.4 ns at tt and 131.3 us
 at ss.
+
+### 4.8 Time step and error control of the decode bench
+
+The decode bench solves its transient with ngspice's sparse solver KLU
+(`.option klu`) and a largest time step of a hundredth of the window,
+with ngspice's own truncation error control beside the configured
+gmin. The step and the error control were chosen by the convergence
+study below, on the whole walk of 196 states on the extracted macro
+at both signed-off corners. The reference has a largest step of a
+thousandth of the window. A candidate had to report no error and keep
+the access and the release within 1% of the reference. The lowest high
+and highest low levels lie within 0.1 mV of the reference for every
+candidate that passed that far, which is 0.02% of VDD. The highest low
+of the reference is 0.1 uV to 11 uV, so a bound of 1% of that figure
+itself is not applied.
+
+Each row is
+`python3 -m agate.macro.decode --netlist build/extracted/agate_decoder_6to64.spice --corner CORNER --steps STEPS --numerics "OPTIONS" --workdir build/study/NAME/CORNER`
+on the extracted macro of the layout of f3c2681, which this issue did
+not change. The runs with `trtol` and no `klu` were made before the
+option was named `--numerics`, as `--trtol`, which wrote the same
+`.option` line. Time points and transient time are from ngspice's
+`rusage all` in `decode.log` (the reference's point count is from its
+waveform file). The runs shared the 8 cores with up to seven others,
+so their times compare only roughly, and the row at ss with `klu` and
+a hundredth of the window ran alone on a core.
+
+| steps | options | corner | access | release | lowest high, mV | highest low, mV | time points | transient, s |
+|------:|---------|--------|-------:|--------:|----------------:|----------------:|------------:|-------------:|
+| 1000 | `(none)` | tt_025C_0v50 | 1165.87 ns | 878.61 ns | 499.9996 | 0.0107 | 132178 | - |
+| 100 | `(none)` | tt_025C_0v50 | 1164.14 ns (-0.15%) | 878.30 ns (-0.04%) | 499.9996 | 0.0107 | 14278 | 998 |
+| 100 | `klu` | tt_025C_0v50 | 1164.14 ns (-0.15%) | 878.30 ns (-0.04%) | 499.9996 | 0.0107 | 14278 | 596 |
+| 50 | `klu` | tt_025C_0v50 | 1155.60 ns (-0.88%) | 866.48 ns (-1.38%) | 499.9607 | 0.0107 | 7525 | 269 |
+| 30 | `klu` | tt_025C_0v50 | 1152.29 ns (-1.16%) | 868.08 ns (-1.20%) | 498.3573 | 0.0281 | 5154 | 219 |
+| 20 | `klu` | tt_025C_0v50 | 1168.67 ns (+0.24%) | 889.44 ns (+1.23%) | 499.2595 | 0.1352 | 4149 | 198 |
+| 10 | `klu trtol=1` | tt_025C_0v50 | 1154.54 ns (-0.97%) | 874.03 ns (-0.52%) | 499.9746 | 0.0206 | 6867 | 359 |
+| 5 | `klu trtol=1` | tt_025C_0v50 | 1154.53 ns (-0.97%) | 874.03 ns (-0.52%) | 499.9746 | 0.0249 | 6733 | 358 |
+| 10 | `trtol=0.5` | tt_025C_0v50 | 1158.95 ns (-0.59%) | 871.80 ns (-0.78%) | 499.9917 | 0.0109 | 8981 | 761 |
+| 10 | `klu trtol=2` | tt_025C_0v50 | 1154.33 ns (-0.99%) | 884.77 ns (+0.70%) | 499.8541 | 0.2144 | 5637 | 287 |
+| 10 | `klu method=gear trtol=1` | tt_025C_0v50 | 1151.84 ns (-1.20%) | 876.45 ns (-0.25%) | 499.9996 | 0.0107 | 9366 | 455 |
+| 1000 | `(none)` | ss_n40C_0v50 | 124.603 us | 89.708 us | 500.0000 | 0.0001 | 132178 | - |
+| 100 | `(none)` | ss_n40C_0v50 | 124.472 us (-0.11%) | 89.593 us (-0.13%) | 500.0000 | 0.0001 | 14278 | 985 |
+| 100 | `klu` | ss_n40C_0v50 | 124.472 us (-0.11%) | 89.593 us (-0.13%) | 500.0000 | 0.0001 | 14278 | 509 |
+| 50 | `klu` | ss_n40C_0v50 | 123.500 us (-0.89%) | 90.099 us (+0.44%) | 499.8741 | 0.0002 | 7549 | 262 |
+| 30 | `klu` | ss_n40C_0v50 | 124.270 us (-0.27%) | 89.519 us (-0.21%) | 497.8234 | 0.1516 | 5062 | 216 |
+| 20 | `klu` | ss_n40C_0v50 | 123.483 us (-0.90%) | 91.655 us (+2.17%) | 491.2692 | -0.7272 | 3800 | 196 |
+| 10 | `klu trtol=1` | ss_n40C_0v50 | 123.698 us (-0.73%) | 89.657 us (-0.06%) | 499.9829 | 0.0400 | 6660 | 375 |
+| 5 | `klu trtol=1` | ss_n40C_0v50 | 123.632 us (-0.78%) | 89.657 us (-0.06%) | 499.9829 | 0.0960 | 6568 | 361 |
+| 10 | `trtol=0.5` | ss_n40C_0v50 | 123.499 us (-0.89%) | 88.759 us (-1.06%) | 499.9879 | 0.0021 | 8484 | 749 |
+| 10 | `klu trtol=2` | ss_n40C_0v50 | 126.706 us (+1.69%) | 93.658 us (+4.40%) | 497.5047 | 6.0605 | 4329 | 270 |
+| 10 | `klu method=gear trtol=1` | ss_n40C_0v50 | 122.994 us (-1.29%) | 88.088 us (-1.81%) | 499.9999 | 0.0001 | 9017 | 422 |
+
+KLU gives the same figures to six digits as the default solver in 40%
+to 50% less time, so it is used whatever the step. Every longer step
+with ngspice's own `trtol` moves a figure by more than 1%, and so do
+`trtol=0.5` and `trtol=2` at a tenth of the window and Gear integration
+with `trtol=1`. A tenth or a fifth of the window with
+`trtol=1` keeps within 1% on the extracted macro (its access at tt is
+0.97% short of the reference), but the same numerics on the schematic
+with addresses 3 and 12 (`python3 -m agate.macro.decode --netlist
+build/schematic/agate_decoder_6to64.spice --corner tt_025C_0v50
+--addresses 3,12 --steps 10 --numerics "klu trtol=1"`) give an access
+of 683.6 ns against 696.9 ns at a thousandth of the window, 1.9% short,
+and `tests/test_decode.py` fails them against its second deck
+(696.83 ns). With a fiftieth of the window that access is 686.9 ns
+(1.4% short). Only a hundredth of the window holds every figure within
+1%, so the step is unchanged and KLU alone shortens the bench.
 
 ## 5. Routed block
 
 The routed block `agate_block` is the decoder's flat netlist, written
-from the xschem netlist by `python3 -m agate.macro.block` with one instance of
+from the xschem netlist by `python3 -m agate.block.netlist` with one instance of
 every row cell that the decoder does not use (none at present). OpenROAD
 places and routes it with `flow/agate_block.tcl` on a core of whole rows
 and sites, sized from the linked logic cells' area for 50% utilisation
@@ -592,9 +707,10 @@ The sources and committed views are placed as follows.
 |------------------------|------------------------------------------------------------|
 | `cells/<cell>/`        | sheets, symbols and layout script of a leaf or the decoder |
 | `agate/characterizer/` | characteriser, SPICE helpers, Liberty and Verilog writers  |
-| `agate/macro/`         | layout generator, decode bench, line loads, block netlist and block measurement, the macro's characteriser, Liberty and Verilog writers and its Liberty stand-in |
+| `agate/macro/`         | layout generator, decode bench and its session with the stand-in, line loads, the macro's characteriser, Liberty and Verilog writers and its Liberty stand-in |
+| `agate/block/`         | the routed block's netlist (`netlist.py`) and its area and wire measurement (`stats.py`) |
 | `layout/`              | the macro's generated layout Tcl                           |
-| `agate/verify/`        | the project's `levels` and licon.9 checks                  |
+| `agate/verify/`        | the project's `levels` and licon.9 checks, and the kit's DRC deck on the routed top |
 | `agate/studies/`       | hd comparison                                              |
 | `char/`                | corner table, cell functions and index grids, the macro's grid |
 | `benches/`             | ngspice decks of the benches                               |
@@ -672,16 +788,21 @@ area and wire length of both routed blocks to `doc/block_comparison.rst`.
 checks the tools and their versions, and runs the build, the
 characterisation, the routed block and `make check` from a clean clone
 with an empty `HOME`. It prints the core count, the wall time of each step
-and, at the end, the pending list. With `--tools-only` it stops after the
-tool check.
+and, at the end, the pending list. `make check` prints the wall time of
+each of its parts as well (section 10). With `--tools-only` it stops
+after the tool check.
 
 ## 9. Sign-off and checks
 
 `make check` builds the routed block (section 5), runs
-`signoff run signoff/decoder.toml` and `signoff run signoff/library.toml`,
+`signoff run signoff/decoder.toml` (`make signoff-decoder`) and
+`signoff run signoff/library.toml` (`make signoff-library`),
 then the macro's Liberty stand-in (`make standin`, section 4.6), the
-routed top (`make top`, section 4.7), the line loads (`make loads`), the
-project's licon.9 check (`make rules`) and the Python tests. Only a run whose last
+routed top and the kit's DRC deck on its GDS (`make top` and
+`make top-drc`, section 4.7), the line loads (`make loads`), the
+project's licon.9 check (`make rules`) and the Python tests. Some tests
+read the sign-off's run folders under `build/signoff/` rather than run
+the same simulation again, so `make test` follows `make signoff`. Only a run whose last
 line is `SIGNOFF PASS` is signed off. While the pending list holds a row,
 the run ends with `SIGNOFF OPEN`, which is not a sign-off.
 
@@ -691,12 +812,19 @@ logic cell within 0.1 VDD of its rail at 0.50 V, at tt, ss, ff, sf and fs
 and at -40 C and 125 C. It also runs the `leaf_delay` deck
 (`benches/leaf_delay.sp`) at both signed-off corners, which holds the
 rise of the NAND3 and the NOR3 into four `agate_inv_1` inputs to at most
-25 us for each input, and the `leaf_leakage` deck
-(`benches/leaf_leakage.sp`), which reports the supply current of every
-input state without a limit. signoff runs ngspice in its HSPICE mode
+25 us for each input. The `leaf_leakage` deck
+(`benches/leaf_leakage.sp`) reports the supply current of every input
+state without a limit. It is a bench of `signoff/library.toml`, but no
+row uses it, so the sign-off does not run it and says so in a note.
+`tests/test_leaf_benches.py` runs it at tt and 125 C against a second
+deck. signoff runs ngspice in its HSPICE mode
 (`ngbehavior=hsa`), and a plain run of the same deck can differ by a few
 percent, so the cells' notes and `tests/test_leaf_benches.py` pass
-`-D ngbehavior=hsa` to ngspice when they run a deck themselves.
+`-D ngbehavior=hsa` to ngspice when they run a deck themselves. The
+tests' decks also take the configured gmin. Without it, the second deck
+of the NOR3 delay gave a rise 5.8% faster than the `leaf_delay` figure
+that the sign-off judges, and the test now reads that figure from the
+sign-off's own run instead of running the deck again.
 
 Every simulation of the sign-off, and the characteriser, runs with
 `gmin=1e-18` from the `[spice]` table of
@@ -724,3 +852,43 @@ Its planted fault `decoder_wrong_group` (`tests/faults/`) wires row 21's
 NOR3 to `pb_n[5]` in a copy of the generator, and `lvs` of the macro must
 fail on it. `make loads` then holds every internal net of the extracted
 macro to its driver's `max_capacitance` (section 4.3).
+
+## 10. CI budget
+
+CI must end within 60 minutes on 2 to 8 cores, and the project's own
+target is 40 minutes on 2 cores. The table gives the wall time of each
+step of `.ci/run` and of each part of `make check` on a clean clone with
+an empty `HOME`, on 2 cores (`rm -rf ../main-ci2 && git clone -q .
+../main-ci2 && cd ../main-ci2 && HOME=$(mktemp -d) CI=true taskset -c
+0,1 bash .ci/run`) at 9190d08, and on 8 cores (the same without
+`taskset`, in `../main-ci`) at COMMIT8. Nothing else ran on cores 0 and
+1 during the 2-core run, and ngspice runs of the study pinned to cores
+6 and 7 ran beside it for its first 15 minutes.
+
+| step                                       | 2 cores | 8 cores |
+|--------------------------------------------|--------:|--------:|
+| install and tool versions                  |     7 s |    T8A |
+| build: leaves, macro layout, GDS, LEF, extraction | 31 s | T8B |
+| leaf Liberty, two corners                  |    54 s |    T8C |
+| routed block                               |    39 s |    T8D |
+| decoder sign-off (`make signoff-decoder`)  |  1885 s |    T8E |
+| of which `spec`, the decode sessions with the stand-in's toggles | 701 s | T8F |
+| of which `logic`, 129 vectors at both corners | 1868 s | T8G |
+| library sign-off (`make signoff-library`)  |    67 s |    T8H |
+| stand-in, top, top DRC, loads, licon.9     |    23 s |    T8I |
+| 447 tests                                  |   172 s |    T8J |
+| total                                      | 2278 s (38.0 min) | T8K |
+
+Signoff runs `spec` and `logic` side by side, so on 2 cores the
+decoder sign-off takes about half their CPU time together, and `logic`
+alone holds it for 1868 s. That check is signoff's, with the project's
+129 vectors at 200 us each, and is left as it is. The decode sessions
+of `spec` were cut by the KLU solver (section 4.8), and the library
+sign-off from 224 s to 67 s on 2 cores, mostly because the `levels`
+bench, which signoff runs at both signed-off corners, now loads the
+models without `.lib` (about 10 s less for each of its 40 ngspice
+sessions). The same change took the leaf Liberty from 90 s to 54 s.
+The 224 s and 90 s are from a 2-core run of `.ci/run` at 596d7ac,
+whose decode bench still had candidate numerics of section 4.8 that
+were not kept. In the working tree, `taskset -c 0,1 python3 -m pytest
+-q tests` took 249 s before the change and 175 s after it.
