@@ -520,6 +520,16 @@ def test_session_of_another_run_or_with_an_error_is_refused(tmp_path, changes, m
         standin.read_session(tmp_path, TT, netlist, grid)
 
 
+def test_session_with_an_edge_of_another_row_is_refused(tmp_path):
+    netlist, grid = session_file(tmp_path)
+    path = tmp_path / TT / standin.RESULT
+    found = json.loads(path.read_text())
+    found["edges"][0]["row"] += 1
+    path.write_text(json.dumps(found))
+    with pytest.raises(MacroCharError, match="other edges than the stand-in's walk"):
+        standin.read_session(tmp_path, TT, netlist, grid)
+
+
 def test_session_edge_without_figures_is_refused(tmp_path):
     netlist, grid = session_file(tmp_path)
     path = tmp_path / TT / standin.RESULT

@@ -166,14 +166,17 @@ def read_session(folder, name, netlist, grid):
         raise MacroCharError(f"{path} was simulated at {found.get('centre')}, "
                              f"not at the centre point {list(grid.centre)}")
     edges = found.get("edges")
-    wanted = sum(len(window.edges) for window in windows())
-    if not isinstance(edges, list) or len(edges) != wanted:
+    wanted = sorted((edge.pin, edge.row, "rise" if edge.rises else "fall")
+                    for window in windows() for edge in window.edges)
+    if not isinstance(edges, list) or len(edges) != len(wanted):
         raise MacroCharError(f"{path} holds {len(edges) if isinstance(edges, list) else 'no'} "
-                             f"edges, not {wanted}")
+                             f"edges, not {len(wanted)}")
     for edge in edges:
         if not isinstance(edge, dict) or not all(
                 key in edge for key in ("pin", "row", "out", "delay_ns", "transition_ns")):
             raise MacroCharError(f"{path}: an edge lacks its figures")
+    if sorted((edge["pin"], edge["row"], edge["out"]) for edge in edges) != wanted:
+        raise MacroCharError(f"{path} holds other edges than the stand-in's walk")
     return {"edges": edges, "seconds": 0.0}
 
 

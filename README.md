@@ -616,36 +616,38 @@ Each row is
 on the extracted macro of the layout of f3c2681, which this issue did
 not change. The runs with `trtol` and no `klu` were made before the
 option was named `--numerics`, as `--trtol`, which wrote the same
-`.option` line. Time points and transient time are from ngspice's
+`.option` line, and `(none)` stands for `--numerics ""`. The rows
+without `klu` ran with ngspice's default solver. Time points and
+transient time are from ngspice's
 `rusage all` in `decode.log` (the reference's point count is from its
 waveform file). The runs shared the 8 cores with up to seven others,
 so their times compare only roughly, and the row at ss with `klu` and
 a hundredth of the window ran alone on a core.
 
-| steps | options | corner | access | release | lowest high, mV | highest low, mV | time points | transient, s |
-|------:|---------|--------|-------:|--------:|----------------:|----------------:|------------:|-------------:|
-| 1000 | `(none)` | tt_025C_0v50 | 1165.87 ns | 878.61 ns | 499.9996 | 0.0107 | 132178 | - |
-| 100 | `(none)` | tt_025C_0v50 | 1164.14 ns (-0.15%) | 878.30 ns (-0.04%) | 499.9996 | 0.0107 | 14278 | 998 |
-| 100 | `klu` | tt_025C_0v50 | 1164.14 ns (-0.15%) | 878.30 ns (-0.04%) | 499.9996 | 0.0107 | 14278 | 596 |
-| 50 | `klu` | tt_025C_0v50 | 1155.60 ns (-0.88%) | 866.48 ns (-1.38%) | 499.9607 | 0.0107 | 7525 | 269 |
-| 30 | `klu` | tt_025C_0v50 | 1152.29 ns (-1.16%) | 868.08 ns (-1.20%) | 498.3573 | 0.0281 | 5154 | 219 |
-| 20 | `klu` | tt_025C_0v50 | 1168.67 ns (+0.24%) | 889.44 ns (+1.23%) | 499.2595 | 0.1352 | 4149 | 198 |
-| 10 | `klu trtol=1` | tt_025C_0v50 | 1154.54 ns (-0.97%) | 874.03 ns (-0.52%) | 499.9746 | 0.0206 | 6867 | 359 |
-| 5 | `klu trtol=1` | tt_025C_0v50 | 1154.53 ns (-0.97%) | 874.03 ns (-0.52%) | 499.9746 | 0.0249 | 6733 | 358 |
-| 10 | `trtol=0.5` | tt_025C_0v50 | 1158.95 ns (-0.59%) | 871.80 ns (-0.78%) | 499.9917 | 0.0109 | 8981 | 761 |
-| 10 | `klu trtol=2` | tt_025C_0v50 | 1154.33 ns (-0.99%) | 884.77 ns (+0.70%) | 499.8541 | 0.2144 | 5637 | 287 |
-| 10 | `klu method=gear trtol=1` | tt_025C_0v50 | 1151.84 ns (-1.20%) | 876.45 ns (-0.25%) | 499.9996 | 0.0107 | 9366 | 455 |
-| 1000 | `(none)` | ss_n40C_0v50 | 124.603 us | 89.708 us | 500.0000 | 0.0001 | 132178 | - |
-| 100 | `(none)` | ss_n40C_0v50 | 124.472 us (-0.11%) | 89.593 us (-0.13%) | 500.0000 | 0.0001 | 14278 | 985 |
-| 100 | `klu` | ss_n40C_0v50 | 124.472 us (-0.11%) | 89.593 us (-0.13%) | 500.0000 | 0.0001 | 14278 | 509 |
-| 50 | `klu` | ss_n40C_0v50 | 123.500 us (-0.89%) | 90.099 us (+0.44%) | 499.8741 | 0.0002 | 7549 | 262 |
-| 30 | `klu` | ss_n40C_0v50 | 124.270 us (-0.27%) | 89.519 us (-0.21%) | 497.8234 | 0.1516 | 5062 | 216 |
-| 20 | `klu` | ss_n40C_0v50 | 123.483 us (-0.90%) | 91.655 us (+2.17%) | 491.2692 | -0.7272 | 3800 | 196 |
-| 10 | `klu trtol=1` | ss_n40C_0v50 | 123.698 us (-0.73%) | 89.657 us (-0.06%) | 499.9829 | 0.0400 | 6660 | 375 |
-| 5 | `klu trtol=1` | ss_n40C_0v50 | 123.632 us (-0.78%) | 89.657 us (-0.06%) | 499.9829 | 0.0960 | 6568 | 361 |
-| 10 | `trtol=0.5` | ss_n40C_0v50 | 123.499 us (-0.89%) | 88.759 us (-1.06%) | 499.9879 | 0.0021 | 8484 | 749 |
-| 10 | `klu trtol=2` | ss_n40C_0v50 | 126.706 us (+1.69%) | 93.658 us (+4.40%) | 497.5047 | 6.0605 | 4329 | 270 |
-| 10 | `klu method=gear trtol=1` | ss_n40C_0v50 | 122.994 us (-1.29%) | 88.088 us (-1.81%) | 499.9999 | 0.0001 | 9017 | 422 |
+| steps | options                   | corner       |              access |            release | lowest high, mV | highest low, mV | time points | transient, s |
+|------:|---------------------------|--------------|--------------------:|-------------------:|----------------:|----------------:|------------:|-------------:|
+|  1000 | `(none)`                  | tt_025C_0v50 |          1165.87 ns |          878.61 ns |        499.9996 |          0.0107 |      132178 |            - |
+|   100 | `(none)`                  | tt_025C_0v50 | 1164.14 ns (-0.15%) | 878.30 ns (-0.04%) |        499.9996 |          0.0107 |       14278 |          998 |
+|   100 | `klu`                     | tt_025C_0v50 | 1164.14 ns (-0.15%) | 878.30 ns (-0.04%) |        499.9996 |          0.0107 |       14278 |          596 |
+|    50 | `klu`                     | tt_025C_0v50 | 1155.60 ns (-0.88%) | 866.48 ns (-1.38%) |        499.9607 |          0.0107 |        7525 |          269 |
+|    30 | `klu`                     | tt_025C_0v50 | 1152.29 ns (-1.16%) | 868.08 ns (-1.20%) |        498.3573 |          0.0281 |        5154 |          219 |
+|    20 | `klu`                     | tt_025C_0v50 | 1168.67 ns (+0.24%) | 889.44 ns (+1.23%) |        499.2595 |          0.1352 |        4149 |          198 |
+|    10 | `klu trtol=1`             | tt_025C_0v50 | 1154.54 ns (-0.97%) | 874.03 ns (-0.52%) |        499.9746 |          0.0206 |        6867 |          359 |
+|     5 | `klu trtol=1`             | tt_025C_0v50 | 1154.53 ns (-0.97%) | 874.03 ns (-0.52%) |        499.9746 |          0.0249 |        6733 |          358 |
+|    10 | `trtol=0.5`               | tt_025C_0v50 | 1158.95 ns (-0.59%) | 871.80 ns (-0.78%) |        499.9917 |          0.0109 |        8981 |          761 |
+|    10 | `klu trtol=2`             | tt_025C_0v50 | 1154.33 ns (-0.99%) | 884.77 ns (+0.70%) |        499.8541 |          0.2144 |        5637 |          287 |
+|    10 | `klu method=gear trtol=1` | tt_025C_0v50 | 1151.84 ns (-1.20%) | 876.45 ns (-0.25%) |        499.9996 |          0.0107 |        9366 |          455 |
+|  1000 | `(none)`                  | ss_n40C_0v50 |          124.603 us |          89.708 us |        500.0000 |          0.0001 |      132178 |            - |
+|   100 | `(none)`                  | ss_n40C_0v50 | 124.472 us (-0.11%) | 89.593 us (-0.13%) |        500.0000 |          0.0001 |       14278 |          985 |
+|   100 | `klu`                     | ss_n40C_0v50 | 124.472 us (-0.11%) | 89.593 us (-0.13%) |        500.0000 |          0.0001 |       14278 |          509 |
+|    50 | `klu`                     | ss_n40C_0v50 | 123.500 us (-0.89%) | 90.099 us (+0.44%) |        499.8741 |          0.0002 |        7549 |          262 |
+|    30 | `klu`                     | ss_n40C_0v50 | 124.270 us (-0.27%) | 89.519 us (-0.21%) |        497.8234 |          0.1516 |        5062 |          216 |
+|    20 | `klu`                     | ss_n40C_0v50 | 123.483 us (-0.90%) | 91.655 us (+2.17%) |        491.2692 |         -0.7272 |        3800 |          196 |
+|    10 | `klu trtol=1`             | ss_n40C_0v50 | 123.698 us (-0.73%) | 89.657 us (-0.06%) |        499.9829 |          0.0400 |        6660 |          375 |
+|     5 | `klu trtol=1`             | ss_n40C_0v50 | 123.632 us (-0.78%) | 89.657 us (-0.06%) |        499.9829 |          0.0960 |        6568 |          361 |
+|    10 | `trtol=0.5`               | ss_n40C_0v50 | 123.499 us (-0.89%) | 88.759 us (-1.06%) |        499.9879 |          0.0021 |        8484 |          749 |
+|    10 | `klu trtol=2`             | ss_n40C_0v50 | 126.706 us (+1.69%) | 93.658 us (+4.40%) |        497.5047 |          6.0605 |        4329 |          270 |
+|    10 | `klu method=gear trtol=1` | ss_n40C_0v50 | 122.994 us (-1.29%) | 88.088 us (-1.81%) |        499.9999 |          0.0001 |        9017 |          422 |
 
 KLU gives the same figures to six digits as the default solver in 40%
 to 50% less time, so it is used whatever the step. Every longer step
@@ -861,28 +863,30 @@ step of `.ci/run` and of each part of `make check` on a clean clone with
 an empty `HOME`, on 2 cores (`rm -rf ../main-ci2 && git clone -q .
 ../main-ci2 && cd ../main-ci2 && HOME=$(mktemp -d) CI=true taskset -c
 0,1 bash .ci/run`) at 9190d08, and on 8 cores (the same without
-`taskset`, in `../main-ci`) at COMMIT8. Nothing else ran on cores 0 and
+`taskset`, in `../main-ci`) at ad3135e. Nothing else ran on cores 0 and
 1 during the 2-core run, and ngspice runs of the study pinned to cores
 6 and 7 ran beside it for its first 15 minutes.
 
-| step                                       | 2 cores | 8 cores |
-|--------------------------------------------|--------:|--------:|
-| install and tool versions                  |     7 s |    T8A |
-| build: leaves, macro layout, GDS, LEF, extraction | 31 s | T8B |
-| leaf Liberty, two corners                  |    54 s |    T8C |
-| routed block                               |    39 s |    T8D |
-| decoder sign-off (`make signoff-decoder`)  |  1885 s |    T8E |
-| of which `spec`, the decode sessions with the stand-in's toggles | 701 s | T8F |
-| of which `logic`, 129 vectors at both corners | 1868 s | T8G |
-| library sign-off (`make signoff-library`)  |    67 s |    T8H |
-| stand-in, top, top DRC, loads, licon.9     |    23 s |    T8I |
-| 447 tests                                  |   172 s |    T8J |
-| total                                      | 2278 s (38.0 min) | T8K |
+| step                                                         |           2 cores |           8 cores |
+|--------------------------------------------------------------|------------------:|------------------:|
+| install and tool versions                                    |               7 s |               7 s |
+| build: leaves, macro layout, GDS, LEF, extraction            |              31 s |              23 s |
+| leaf Liberty, two corners                                    |              54 s |              34 s |
+| routed block                                                 |              39 s |              38 s |
+| decoder sign-off (`make signoff-decoder`)                    |            1885 s |            1425 s |
+| of which `spec`, decode sessions with the stand-in's toggles |             701 s |             920 s |
+| of which `logic`, 129 vectors at both corners                |            1868 s |            1406 s |
+| library sign-off (`make signoff-library`)                    |              67 s |              35 s |
+| stand-in, top, top DRC, loads, licon.9                       |              23 s |              25 s |
+| 447 tests                                                    |             172 s |             191 s |
+| total                                                        | 2278 s (38.0 min) | 1778 s (29.6 min) |
 
 Signoff runs `spec` and `logic` side by side, so on 2 cores the
 decoder sign-off takes about half their CPU time together, and `logic`
 alone holds it for 1868 s. That check is signoff's, with the project's
-129 vectors at 200 us each, and is left as it is. The decode sessions
+129 vectors at 200 us each, and is left as it is. On 8 cores `spec`
+took longer than on 2 (920 s against 701 s) while `logic` ran beside it
+on the other cores, and the cause was not looked into. The decode sessions
 of `spec` were cut by the KLU solver (section 4.8), and the library
 sign-off from 224 s to 67 s on 2 cores, mostly because the `levels`
 bench, which signoff runs at both signed-off corners, now loads the
