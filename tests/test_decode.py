@@ -581,7 +581,9 @@ def test_address_moving_after_the_enable_pulses_the_old_row(tmp_path):
 
 def test_access_delay_agrees_with_a_second_deck(schematic_run, tmp_path):
     # A separate deck with its own sources and .meas gives the delay of
-    # address 12 from en_n falling, with the same ramp and the stated 20 fF
+    # address 12 from en_n falling, with the same ramp and the stated 20 fF.
+    # It keeps .lib and ngspice's default solver, so the bench's model
+    # lines and KLU are checked against the other path.
     corner = decode.read_corner("tt_025C_0v50", ROOT / "char" / "corners.toml")
     timing = decode.timing_for(corner)
     ports = " ".join(decode.node(port) for port in decode.port_names())
@@ -592,7 +594,7 @@ def test_access_delay_agrees_with_a_second_deck(schematic_run, tmp_path):
     deck.write_text(f"""* second deck for the access delay of address 12
 .lib {library} tt
 .temp 25
-.option gmin=1e-18 klu
+.option gmin=1e-18
 .include "{SCHEMATIC}"
 Xdut {ports} agate_decoder_6to64
 Vpwr vpwr 0 0.5
