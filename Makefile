@@ -43,7 +43,7 @@ CHARACTER  := agate/characterizer/characterize.py agate/characterizer/common.py 
 # ==================================================================
 
 .PHONY: all schematics layouts lef extract macro liberty verilog views compare block compare-block \
-        decode decode-leaves decode-macro loads macro-liberty macro-verilog macro-views \
+        decode decode-leaves decode-macro vmin loads macro-liberty macro-verilog macro-views \
         macro-signoff standin top top-drc block-timing signoff signoff-decoder signoff-library \
         rules test check clean
 .DELETE_ON_ERROR:
@@ -104,6 +104,12 @@ build/extracted/sky130_fd_sc_hd__%.spice: $(CONFIG)
 
 compare: $(KIT_CELLS:%=build/extracted/%.spice) agate/studies/compare.py $(CHARACTER)
 	$(PYTHON) -m agate.studies.compare
+
+# The minimum-supply sweep of the leaves, their hd cells and the macro
+# takes about two hours on eight cores, so it runs only on request
+vmin: $(EXTRACTED) $(KIT_CELLS:%=build/extracted/%.spice) build/extracted/$(DECODER).spice \
+      verilog/$(DECODER).v agate/studies/vmin.py char/cells.toml char/corners.toml
+	$(PYTHON) -m agate.studies.vmin
 
 # Only make views refreshes the committed views, so that signoff's
 # rebuilt check compares them with a separate build
@@ -313,7 +319,8 @@ signoff-library: $(SIGNED_OFF)
 rules: layouts
 	$(PYTHON) -m agate.verify.licon9 $(GDS) --tap build/gds/agate_tap_1.gds
 
-test:
+# The minimum-supply tests sweep the hd inverter at ss
+test: build/extracted/sky130_fd_sc_hd__inv_1.spice
 	$(PYTHON) -m pytest -q -rs tests
 
 # The parts run one after another, each with its wall time, which the
