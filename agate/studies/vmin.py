@@ -56,6 +56,12 @@ HD     = {"agate_inv_1":   "sky130_fd_sc_hd__inv_1",
           "agate_nand3_1": "sky130_fd_sc_hd__nand3_1",
           "agate_nor3_1":  "sky130_fd_sc_hd__nor3_1"}
 
+# Every operating point of the macro at sf and -40 C went through the
+# transient-op fallback (four of four at 0.50 V, 273 s), and one at fs
+# and -40 C took 26 s. About seven probes of 128 vectors would take
+# about a day of CPU time at sf and six hours at fs.
+MACRO_SKIPS = ("sf_n40C", "fs_n40C")
+
 GROUNDS  = ("VGND", "VNB")
 SUPPLIES = ("VPB", "VPWR")
 
@@ -738,11 +744,20 @@ def report(outcomes, found_conditions, run_name, load_ff):
         cells = [name]
         for condition in static:
             outcome = table.get((name, condition.name))
+            if outcome is None and name == decode.MACRO and condition.name in MACRO_SKIPS:
+                cells.append("not run")
+                continue
             if outcome is None:
                 raise VminError(f"no result of {name} at {condition.name}")
             cells.append(outcome.text())
         lines += row(cells)
-    lines.append("")
+    lines += ["",
+              "The macro was not run at sf and fs at -40 C. There every one of four",
+              "trial operating points at 0.50 V went through the transient-op fallback",
+              "at sf (273 s for the four), and one took 26 s at fs. About seven probes",
+              "of 128 vectors would take about a day of CPU time at sf and six hours",
+              "at fs.",
+              ""]
     number += 1
 
     title = f"{number}. Run"
@@ -852,7 +867,9 @@ def main(argv=None):
             function = function_of(name, cells)
             subjects.append(leaf(name, function, netlist, load_ff))
 
-        jobs = [(subject, found[name]) for subject in subjects for name in chosen]
+        jobs = [(subject, found[name]) for subject in subjects for name in chosen
+                if not (subject.name == decode.MACRO and name in MACRO_SKIPS
+                        and not args.condition)]
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
             futures = [pool.submit(search, Prober(subject, condition,
                                                   pathlib.Path(args.workdir) / subject.name
