@@ -49,6 +49,9 @@ once the macro was signed off, by a reader of the requirements, the plan
 and the help of ``signoff``, who probed a draft configuration with
 ``signoff validate`` and gave five cases (V1 to V5). The variants then
 became generated macros signed off at the transistor level.
+The minimum-supply sweep was checked while it was built, with ngspice
+trials of operating points and transients on the extracted macro at ss
+and -40 C, which gave three cases (N1 to N3).
 
 1. Findings
 ===========
@@ -119,7 +122,11 @@ not built yet, the work that will bring it is named.
      - Operating points find the static floor, and transients only bisect
        between it and 0.50 V. CI holds the macro at 0.50 V through
        ``decode``, and the sweep is a make target.
-     - Not built yet. Comes with the vmin sweep.
+     - ``make vmin`` writes ``doc/vmin.rst``. ``test_static_floor_sets_minimum``,
+       ``test_window_sets_minimum`` and the other search tests of
+       ``tests/test_vmin.py`` count the runs and fail on a supply
+       simulated twice. The macro's floor is bisected instead of swept
+       (N3).
    * - F5
      - At ss, -40 C and 0.50 V the hd inv_1 reaches 0.29 V of 0.45 V after
        1 ms and the hd nor3_1 only 0.11 V. A search that only goes down
@@ -127,7 +134,10 @@ not built yet, the work that will bring it is named.
      - high
      - A cell that fails at 0.50 V is searched upward to 1.80 V, and is
        reported as above 1.80 V if it fails there too.
-     - Not built yet. Comes with the vmin sweep.
+     - ``test_hd_inverter_misses_the_window_at_ss_and_passes_higher``,
+       ``test_failing_window_at_start_searches_upward`` and
+       ``test_never_passing_stops_at_ceiling``. Every hd cell went
+       upward at ss in ``make vmin`` (``doc/vmin.rst``).
    * - F6
      - Verilog delays taken from tt (0.99 us) lie outside the ss tables
        (97 us), and every cell is judged at both corners.
@@ -514,8 +524,10 @@ not built yet, the work that will bring it is named.
      - ``test_wordlines_wrong_before_the_first_state_pass``,
        ``test_wordlines_still_wrong_at_the_first_state_fail`` and
        ``make decode-leaves CORNER="sf_n40C_0v50 fs_n40C_0v50"``, which
-       gives no error at either corner on the same netlist. The sweep's
-       test at ss, -40 C and 0.35 V comes with the minimum-supply sweep.
+       gives no error at either corner on the same netlist.
+       ``test_macro_decodes_statically_at_ss_and_0v35`` and
+       ``test_macro_point_from_the_fallback_is_settled_by_a_transient``
+       run the sweep's static check on the extracted macro there (N1).
    * - M5
      - Each predecode line carries 21 fF to 33 fF (eight NOR3 inputs and
        about 150 um of met2), past the NAND3's ``max_capacitance`` of
@@ -766,7 +778,7 @@ not built yet, the work that will bring it is named.
        that repeated a CI run read its output. ``.ci/run`` took 38.0
        minutes on 2 cores, with signoff's ``logic`` check holding 31 of
        them. The variant's cost is measured when it lands.
-     - README section 4.8 (the convergence study) and section 10 (the
+     - README section 4.8 (the convergence study) and section 11 (the
        budget table), from the 2-core run of ``.ci/run``
    * - V5
      - The routed top kept a 0.92 um halo around the macro, so the taps
@@ -776,3 +788,43 @@ not built yet, the work that will bring it is named.
      - medium
      - The top's halo is 1.84 um, and the same deck gives no error.
      - ``make top-drc`` in CI
+   * - N1
+     - With gmin at 1e-18 and ngspice's default abstol of 1 pA, operating
+       points of the extracted macro at ss and -40 C converged to false
+       solutions without an error. At 0.50 V, address 1 with ``en_n`` low
+       gave every wordline near 0.059 V. At 0.35 V, address 1 gave every
+       wordline near 0.041 V, and with abstol at 1e-18 alone addresses 1,
+       2 and 63 still gave every wordline near 0.04 V.
+     - high
+     - Operating points of the sweep add ``klu itl1=1000 abstol=1e-18``,
+       with which five trial vectors at 0.35 V and at 0.50 V gave the
+       right levels on the wordlines printed, and the test's four vectors
+       at 0.35 V give all 64 right. A point that fails the bounds, or that came from the
+       transient-op fallback, is settled by a 100 ms transient from
+       power-up before it counts. Transients keep the default abstol,
+       because 1e-18 stops them at 1.8 V.
+     - ``test_macro_decodes_statically_at_ss_and_0v35`` and
+       ``test_macro_point_from_the_fallback_is_settled_by_a_transient``
+   * - N2
+     - ngspice writes its convergence notes to stderr and the echoed
+       vector markers to stdout, which is buffered when it goes to a
+       file. In a log of five operating points, the fallback of the
+       fifth vector was written beside the fourth.
+     - medium
+     - The sweep runs ngspice under ``stdbuf -o0 -e0``, and a rerun of
+       the same deck put the fallback beside its own vector.
+     - ``test_fallback_leaves_vector_unsettled`` (the parser), and the
+       run logs of ``make vmin``
+   * - N3
+     - One operating point of the macro at ss and -40 C took 4 s to 58 s
+       (five vectors at 0.35 V, with the options of N1). A downward sweep
+       of about 30 supplies of 128 vectors would take about 10 hours on
+       one core at that corner alone.
+     - medium
+     - The macro's static floor is bisected between the grid's bottom and
+       0.50 V, which assumes that once its levels fail they fail at every
+       lower supply. Each supply that its transients probe also gets the
+       operating points of all 128 vectors. The leaves keep the downward
+       sweep.
+     - ``test_bisected_floor_matches_the_sweep`` and
+       ``test_bisected_floor_runs_operating_points_before_each_window``

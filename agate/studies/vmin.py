@@ -849,6 +849,7 @@ def main(argv=None):
 
     try:
         set_slots(args.jobs)
+        name_of_run = run_name()
         found = conditions()
         chosen = args.condition or list(found)
         for name in chosen:
@@ -889,7 +890,7 @@ def main(argv=None):
 
         target = args.report or (REPORT if whole else None)
         if target:
-            text = report(outcomes, {name: found[name] for name in chosen}, run_name(), load_ff)
+            text = report(outcomes, {name: found[name] for name in chosen}, name_of_run, load_ff)
             pathlib.Path(target).parent.mkdir(parents=True, exist_ok=True)
             pathlib.Path(target).write_text(text)
     except VminError as error:

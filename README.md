@@ -36,7 +36,7 @@ stays at five sites, one more than the kit's, because pull-ups short
 enough for four sites cannot hold its low level at fs and 125 C. The
 decoder's dual-port variant, the other leaves
 (NAND2, NOR2, AOI21, OAI21, AOI22 and OAI22), the datasheets and the
-minimum-supply, stack and energy studies are not built yet. The
+stack and energy studies are not built yet. The
 decoder's Liberty and Verilog timing views are committed, but their
 whole sign-off has not been run (section 4.5). Each of these
 is a row of the pending list, `signoff/pending`.
@@ -701,7 +701,7 @@ At equal utilisation the agate block's core is 10% smaller than the hd
 block's and its cells 11% smaller, while its signal wire is 3% longer,
 with more on met2 and met3 and less on met1.
 
-## 6. Repository layout
+## 7. Repository layout
 
 The sources and committed views are placed as follows.
 
@@ -713,7 +713,7 @@ The sources and committed views are placed as follows.
 | `agate/block/`         | the routed block's netlist (`netlist.py`) and its area and wire measurement (`stats.py`) |
 | `layout/`              | the macro's generated layout Tcl                           |
 | `agate/verify/`        | the project's `levels` and licon.9 checks, and the kit's DRC deck on the routed top |
-| `agate/studies/`       | hd comparison                                              |
+| `agate/studies/`       | hd comparison and the minimum-supply sweep                 |
 | `char/`                | corner table, cell functions and index grids, the macro's grid |
 | `benches/`             | ngspice decks of the benches                               |
 | `flow/`                | place-and-route and GDS streaming of the routed block, the decoder top, block timing |
@@ -735,7 +735,7 @@ functions, arcs and the reduction of results to tables sit in
 `agate/characterizer/common.py`, which both the characteriser and the
 Liberty writer import, so that neither imports the other back.
 
-## 7. Tools
+## 8. Tools
 
 The tools below must be on `PATH`, and the sky130A PDK must be installed
 under `$PDK_ROOT`. The third column gives what the build machine has.
@@ -762,7 +762,7 @@ Every tool that the specification names is served on the build machine at
 the version it names, so nothing is substituted. OpenSTA there is the `sta`
 command (3.1.0) that comes with OpenROAD rather than a package of its own.
 
-## 8. Set-up
+## 9. Set-up
 
 On a fresh machine with the tools above, two commands are run from the
 repository's root.
@@ -791,10 +791,10 @@ checks the tools and their versions, and runs the build, the
 characterisation, the routed block and `make check` from a clean clone
 with an empty `HOME`. It prints the core count, the wall time of each step
 and, at the end, the pending list. `make check` prints the wall time of
-each of its parts as well (section 10). With `--tools-only` it stops
+each of its parts as well (section 11). With `--tools-only` it stops
 after the tool check.
 
-## 9. Sign-off and checks
+## 10. Sign-off and checks
 
 `make check` builds the routed block (section 5), runs
 `signoff run signoff/decoder.toml` (`make signoff-decoder`) and
@@ -855,7 +855,7 @@ NOR3 to `pb_n[5]` in a copy of the generator, and `lvs` of the macro must
 fail on it. `make loads` then holds every internal net of the extracted
 macro to its driver's `max_capacitance` (section 4.3).
 
-## 10. CI budget
+## 11. CI budget
 
 CI must end within 60 minutes on 2 to 8 cores, and the project's own
 target is 40 minutes on 2 cores. The table gives the wall time of each
