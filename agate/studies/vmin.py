@@ -178,7 +178,7 @@ def macro(netlist, model, workdir):
     # Each address is reached with en_n high, then selected
     walk = tuple(vector(address, enable_n) for address in decode.default_walk()
                  for enable_n in (1, 0))
-    # An operating point of the macro at ss and -40 C takes 5 to 60 s, so
+    # An operating point of the macro at ss and -40 C took 4 to 58 s, so
     # a downward sweep of 128 vectors a supply would take hours there
     return Subject(decode.MACRO, pathlib.Path(netlist), ports, inputs, outputs,
                    ("VPWR",), ("VGND",), decode.LOAD_FF, tuple(vector(*pair) for pair in pairs),
@@ -677,8 +677,9 @@ def report(outcomes, found_conditions, run_name, load_ff):
              f"{LOW_LIMIT:g} VDD of its rail, and a transient walk that holds each vector for",
              f"{WINDOW * 1e3:g} ms then finds every output within the same bounds at the end",
              "of its window. The leaves' walk changes every input in both directions from",
-             "every vector. The macro's walk selects every address once, with en_n high",
-             "and then low, and its expected wordlines come from its Verilog model.",
+             "every vector. The macro's walk takes the decode bench's 65 addresses,",
+             "each with en_n high and then low, so every one of its 128 vectors is",
+             "judged, and its expected wordlines come from its Verilog model.",
              f"Each leaf output carries {load_ff:g} fF, four agate_inv_1 inputs, and each",
              f"wordline {decode.LOAD_FF:g} fF.",
              "",
@@ -693,8 +694,8 @@ def report(outcomes, found_conditions, run_name, load_ff):
              f"{GRID_MV} mV below the minimum: the static floor or the {WINDOW * 1e3:g} ms window.",
              "",
              "The macro's static floor is bisected between the grid's bottom and",
-             f"{START_MV / 1000:.2f} V instead of swept, because one of its operating points takes",
-             "5 to 60 s at ss and -40 C. The bisection assumes that once its static",
+             f"{START_MV / 1000:.2f} V instead of swept, because one of its operating points took",
+             "4 s to 58 s at ss and -40 C in trials. The bisection assumes that once its static",
              "levels fail, they fail at every lower supply. Every supply that its",
              "transients probe also gets the operating points of all 128 vectors.",
              "Each transient walk starts from power-up and holds its first vector for",
@@ -881,7 +882,9 @@ def main(argv=None):
 
         results = pathlib.Path(args.workdir) / "results.json"
         results.parent.mkdir(parents=True, exist_ok=True)
-        results.write_text(json.dumps([dataclasses.asdict(outcome) for outcome in outcomes],
+        results.write_text(json.dumps({"run": name_of_run,
+                                       "outcomes": [dataclasses.asdict(outcome)
+                                                    for outcome in outcomes]},
                                       indent=1) + "\n")
         for outcome in outcomes:
             print(f"{outcome.subject:<26} {outcome.condition:<8} {outcome.text():<16} "
