@@ -701,6 +701,84 @@ At equal utilisation the agate block's core is 10% smaller than the hd
 block's and its cells 11% smaller, while its signal wire is 3% longer,
 with more on met2 and met3 and less on met1.
 
+## 6. Minimum supply
+
+`make vmin` (`python3 -m agate.studies.vmin`) finds the lowest supply at
+which each logic leaf, its nearest hd cell and the macro still work, on
+the netlists that `signoff extract` writes, and writes `doc/vmin.rst`.
+A supply passes when the operating point of every input vector puts
+every output within 0.1 VDD of its rail, and a transient walk that holds
+each vector for 1 ms then finds every output within the same bounds at
+the end of its window. Each leaf output carries 6 fF and each wordline
+20 fF. Supplies lie on a 10 mV grid from 0.05 V to 1.80 V. The operating
+points go down from 0.50 V to the first failing supply, which gives the
+static floor, and transients then bisect between the floor and 0.50 V.
+A cell that fails at 0.50 V is bisected upward to 1.80 V instead, and
+no supply is simulated twice. The sweep runs at tt and 25 C and at ss
+and -40 C, and finds the static floor alone at sf and fs at -40 C and
+125 C. It is not part of CI, which holds the macro at 0.50 V through the
+decode bench (section 4.4).
+
+The table gives the minimum supply of each cell at the two signed-off
+corners, with what set it (the static floor or the 1 ms window), from
+`make vmin` on commit 0f9b12b.
+
+| cell                  | tt, 25 C | set by       | ss, -40 C | set by | hd cell    | hd at tt | hd at ss |
+|-----------------------|---------:|--------------|----------:|--------|------------|---------:|---------:|
+| `agate_inv_1`         |   0.17 V | static floor |    0.36 V | window | `inv_1`    |   0.28 V |   0.57 V |
+| `agate_inv_4`         |   0.17 V | static floor |    0.32 V | window | `inv_4`    |   0.24 V |   0.54 V |
+| `agate_nand3_1`       |   0.16 V | static floor |    0.39 V | window | `nand3_1`  |   0.29 V |   0.57 V |
+| `agate_nor3_1`        |   0.17 V | static floor |    0.36 V | window | `nor3_1`   |   0.33 V |   0.61 V |
+| `agate_decoder_6to64` |   0.17 V | static floor |    0.41 V | window | -          |        - |        - |
+
+The agate leaves reach their static floor at tt, where their transients
+still settle within the window, and the window sets every figure at ss,
+where their static floors lie at 0.08 V to 0.10 V. The hd cells need
+0.24 V to 0.33 V at tt and 0.54 V to 0.61 V at ss, where every one of
+them was searched upward, because its output does not reach the bounds
+within 1 ms at 0.50 V. The window sets every hd figure. The macro works
+down to 0.17 V at tt, set by its static floor, and down to 0.41 V at
+ss, set by the window, while its static floor there is 0.16 V. So it
+works at 0.50 V at ss with 90 mV of supply to spare.
+
+The table gives the static floor alone at the skew corners.
+
+| cell                  | sf, -40 C | sf, 125 C | fs, -40 C | fs, 125 C |
+|-----------------------|----------:|----------:|----------:|----------:|
+| `agate_inv_1`         |    0.22 V |    0.10 V |    0.31 V |    0.48 V |
+| `inv_1`               |    0.38 V |    0.21 V |    0.07 V |    0.29 V |
+| `agate_inv_4`         |    0.22 V |    0.10 V |    0.31 V |    0.48 V |
+| `inv_4`               |    0.38 V |    0.20 V |    0.07 V |    0.28 V |
+| `agate_nand3_1`       |    0.27 V |    0.13 V |    0.26 V |    0.48 V |
+| `nand3_1`             |    0.38 V |    0.22 V |    0.20 V |    0.39 V |
+| `agate_nor3_1`        |    0.29 V |    0.19 V |    0.31 V |    0.47 V |
+| `nor3_1`              |    0.44 V |    0.30 V |    0.09 V |    0.28 V |
+| `agate_decoder_6to64` |   not run |    0.16 V |   not run |    0.48 V |
+
+At fs and 125 C the agate leaves hold their low level only down to
+0.47 V to 0.48 V, the same limit that kept the NAND3 at five sites
+(section 1). That leaves 20 mV to 30 mV of supply below 0.50 V, where
+the hd cells keep 110 mV or more. The sweep judges only the macro's
+wordlines, so its internal nets may leave the bounds, and at sf and
+125 C its floor of 0.16 V lies below that of its NOR3 (0.19 V).
+
+Operating points of the extracted macro at ss and -40 C converged to
+false solutions with ngspice's default abstol, with every wordline near
+0.04 V while the circuit decodes, so the sweep's operating points add
+`klu itl1=1000 abstol=1e-18` to the configured gmin (design review N1).
+A point that came from the transient-op fallback, or that fails the
+bounds, is settled by a 100 ms transient from power-up before it
+counts. The macro's static floor is bisected between 0.05 V and 0.50 V
+instead of swept, because one of its operating points took 4 s to 58 s
+at ss and -40 C in trials (design review N3). For the same reason the
+macro was not swept at sf and fs at -40 C, where every trial operating
+point at sf went through the fallback. That leaves its static floors at
+those two corners unmeasured. The second decks of `tests/test_vmin_runs.py`
+hold the sweep to its own figures at tt: a DC transfer curve of
+`agate_inv_1` at its minimum supply agrees with the sweep's operating
+points within 5 mV, and a transient of the macro at its minimum selects
+address 45 one window after `en_n` falls.
+
 ## 7. Repository layout
 
 The sources and committed views are placed as follows.
