@@ -940,37 +940,39 @@ target is 40 minutes on 2 cores. The table gives the wall time of each
 step of `.ci/run` and of each part of `make check` on a clean clone with
 an empty `HOME`, on 2 cores (`rm -rf ../main-ci2 && git clone -q .
 ../main-ci2 && cd ../main-ci2 && HOME=$(mktemp -d) CI=true taskset -c
-0,1 bash .ci/run`) at 9190d08, and on 8 cores (the same without
-`taskset`, in `../main-ci`) at ad3135e. Nothing else ran on cores 0 and
-1 during the 2-core run, and ngspice runs of the study pinned to cores
-6 and 7 ran beside it for its first 15 minutes.
+0,1 bash .ci/run`) at e705f2a, and on 8 cores (the same without
+`taskset`, in `../main-ci`) at ad3135e, before the minimum-supply tests
+were added. Nothing else ran on the machine during the 2-core run.
 
 | step                                                         |           2 cores |           8 cores |
 |--------------------------------------------------------------|------------------:|------------------:|
-| install and tool versions                                    |               7 s |               7 s |
-| build: leaves, macro layout, GDS, LEF, extraction            |              31 s |              23 s |
-| leaf Liberty, two corners                                    |              54 s |              34 s |
-| routed block                                                 |              39 s |              38 s |
-| decoder sign-off (`make signoff-decoder`)                    |            1885 s |            1425 s |
-| of which `spec`, decode sessions with the stand-in's toggles |             701 s |             920 s |
-| of which `logic`, 129 vectors at both corners                |            1868 s |            1406 s |
-| library sign-off (`make signoff-library`)                    |              67 s |              35 s |
+| install and tool versions                                    |               4 s |               7 s |
+| build: leaves, macro layout, GDS, LEF, extraction            |              20 s |              23 s |
+| leaf Liberty, two corners                                    |              33 s |              34 s |
+| routed block                                                 |              28 s |              38 s |
+| decoder sign-off (`make signoff-decoder`)                    |            1756 s |            1425 s |
+| of which `spec`, decode sessions with the stand-in's toggles |             614 s |             920 s |
+| of which `logic`, 129 vectors at both corners                |            1740 s |            1406 s |
+| library sign-off (`make signoff-library`)                    |              60 s |              35 s |
 | stand-in, top, top DRC, loads, licon.9                       |              23 s |              25 s |
-| 447 tests                                                    |             172 s |             191 s |
-| total                                                        | 2278 s (38.0 min) | 1778 s (29.6 min) |
+| tests (490 at e705f2a, 447 at ad3135e)                       |             298 s |             191 s |
+| total                                                        | 2222 s (37.0 min) | 1778 s (29.6 min) |
 
 Signoff runs `spec` and `logic` side by side, so on 2 cores the
 decoder sign-off takes about half their CPU time together, and `logic`
-alone holds it for 1868 s. That check is signoff's, with the project's
+alone holds it for 1740 s. That check is signoff's, with the project's
 129 vectors at 200 us each, and is left as it is. On 8 cores `spec`
-took longer than on 2 (920 s against 701 s) while `logic` ran beside it
+took longer than on 2 (920 s against 614 s) while `logic` ran beside it
 on the other cores, and the cause was not looked into. The decode sessions
 of `spec` were cut by the KLU solver (section 4.8), and the library
-sign-off from 224 s to 67 s on 2 cores, mostly because the `levels`
+sign-off from 224 s to 67 s on 2 cores at 9190d08, mostly because the `levels`
 bench, which signoff runs at both signed-off corners, now loads the
 models without `.lib` (about 10 s less for each of its 40 ngspice
 sessions). The same change took the leaf Liberty from 90 s to 54 s.
 The 224 s and 90 s are from a 2-core run of `.ci/run` at 596d7ac,
 whose decode bench still had candidate numerics of section 4.8 that
 were not kept. In the working tree, `taskset -c 0,1 python3 -m pytest
--q tests` took 249 s before the change and 175 s after it.
+-q tests` took 249 s before the change and 175 s after it. The
+minimum-supply tests took the 2-core test step from 172 s at 9190d08 to
+298 s, mostly for three runs of the extracted macro in
+`tests/test_vmin_runs.py`.
