@@ -473,11 +473,15 @@ class Prober:
     def probe(self, mv):
         return self.probes.setdefault(mv, Probe(mv))
 
-    def static(self, mv):
+    def unsimulated(self, mv, kind):
         probe = self.probe(mv)
-        if probe.static is not None:
+        if getattr(probe, kind) is not None:
             raise VminError(f"{self.subject.name} at {self.condition.name}: "
                             f"{mv} mV simulated twice")
+        return probe
+
+    def static(self, mv):
+        probe = self.unsimulated(mv, "static")
         began = time.monotonic()
         vdd = mv / 1000
         vectors = list(self.subject.vectors)
@@ -515,10 +519,7 @@ class Prober:
         return passed
 
     def window(self, mv):
-        probe = self.probe(mv)
-        if probe.window is not None:
-            raise VminError(f"{self.subject.name} at {self.condition.name}: "
-                            f"{mv} mV simulated twice")
+        probe = self.unsimulated(mv, "window")
         began = time.monotonic()
         walk = list(self.subject.walk)
         folder = self.workdir / f"{mv:04d}mV"
@@ -654,6 +655,11 @@ def cause_text(outcome):
             "ceiling": "ceiling"}[outcome.set_by]
 
 
+def table_start(title, contents):
+    return [title, "-" * len(title), "", f"The table gives {contents}.", "",
+            ".. list-table::", "   :header-rows: 1", ""]
+
+
 def report(outcomes, found_conditions, run_name, load_ff):
     table = {(outcome.subject, outcome.condition): outcome for outcome in outcomes}
     dynamic = [condition for condition in found_conditions.values() if condition.dynamic]
@@ -709,14 +715,9 @@ def report(outcomes, found_conditions, run_name, load_ff):
 
     number = 2
     for condition in dynamic:
-        title = (f"{number}. {condition.name} ({condition.process}, {condition.temp:g} C, "
-                 f"input edges {condition.ramp * 1e9:.4g} ns)")
-        lines += [title, "-" * len(title), "",
-                  "The table gives each agate cell beside the hd cell of the same function.",
-                  "",
-                  ".. list-table::",
-                  "   :header-rows: 1",
-                  ""]
+        lines += table_start(f"{number}. {condition.name} ({condition.process}, "
+                             f"{condition.temp:g} C, input edges {condition.ramp * 1e9:.4g} ns)",
+                             "each agate cell beside the hd cell of the same function")
         lines += row(["cell", "minimum", "set by", "static floor",
                       "hd cell", "hd minimum", "hd set by", "hd static floor"])
         for ours, kit in pairs:
@@ -733,13 +734,8 @@ def report(outcomes, found_conditions, run_name, load_ff):
         lines.append("")
         number += 1
 
-    title = f"{number}. Static floors at the skew corners"
-    lines += [title, "-" * len(title), "",
-              "The table gives the static floor from operating points alone.",
-              "",
-              ".. list-table::",
-              "   :header-rows: 1",
-              ""]
+    lines += table_start(f"{number}. Static floors at the skew corners",
+                         "the static floor from operating points alone")
     lines += row(["cell"] + [condition.name for condition in static])
     for name in [name for pair in pairs for name in pair] + [decode.MACRO]:
         cells = [name]
@@ -761,13 +757,7 @@ def report(outcomes, found_conditions, run_name, load_ff):
               ""]
     number += 1
 
-    title = f"{number}. Run"
-    lines += [title, "-" * len(title), "",
-              "The table gives each search's probes and wall time.",
-              "",
-              ".. list-table::",
-              "   :header-rows: 1",
-              ""]
+    lines += table_start(f"{number}. Run", "each search's probes and wall time")
     lines += row(["cell", "condition", "supplies simulated", "settled points", "wall time (s)"])
     for outcome in outcomes:
         lines += row([outcome.subject, outcome.condition, str(len(outcome.probes)),
