@@ -942,7 +942,9 @@ an empty `HOME`, on 2 cores (`rm -rf ../main-ci2 && git clone -q .
 ../main-ci2 && cd ../main-ci2 && HOME=$(mktemp -d) CI=true taskset -c
 0,1 bash .ci/run`) at e705f2a, and on 8 cores (the same without
 `taskset`, in `../main-ci`) at ad3135e, before the minimum-supply tests
-were added. Nothing else ran on the machine during the 2-core run.
+were added. During the 2-core run, two ngspice runs of an earlier
+trial, left running and not pinned to any core, ran on the machine, and
+nothing else did.
 
 | step                                                         |           2 cores |           8 cores |
 |--------------------------------------------------------------|------------------:|------------------:|
