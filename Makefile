@@ -106,7 +106,7 @@ compare: $(KIT_CELLS:%=build/extracted/%.spice) agate/studies/compare.py $(CHARA
 	$(PYTHON) -m agate.studies.compare
 
 # The minimum-supply sweep of the leaves, their hd cells and the macro
-# takes about two hours on eight cores, so it runs only on request
+# took 56 minutes on eight cores, so it runs only on request
 vmin: $(EXTRACTED) $(KIT_CELLS:%=build/extracted/%.spice) build/extracted/$(DECODER).spice \
       verilog/$(DECODER).v agate/studies/vmin.py char/cells.toml char/corners.toml
 	$(PYTHON) -m agate.studies.vmin
@@ -319,7 +319,7 @@ signoff-library: $(SIGNED_OFF)
 rules: layouts
 	$(PYTHON) -m agate.verify.licon9 $(GDS) --tap build/gds/agate_tap_1.gds
 
-# The minimum-supply tests sweep the hd inverter at ss
+# The minimum-supply tests probe the hd inverter at ss
 test: build/extracted/sky130_fd_sc_hd__inv_1.spice
 	$(PYTHON) -m pytest -q -rs tests
 

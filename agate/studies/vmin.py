@@ -19,7 +19,10 @@ import threading
 import time
 
 from agate.characterizer import common, spice
+from agate.characterizer.characterize import workers
+from agate.characterizer.common import GROUNDS, SUPPLIES
 from agate.macro import decode
+from agate.macro.decode import HIGH_LIMIT, LOW_LIMIT
 
 # ==================================================================
 # Conditions
@@ -29,8 +32,6 @@ GRID_MV      = 10
 START_MV     = 500      # static sweep runs down from here
 BOTTOM_MV    = 50       # lowest supply of the grid
 CEILING_MV   = 1800     # upward search stops here
-HIGH_LIMIT   = 0.9      # fraction of VDD, lowest passing high level
-LOW_LIMIT    = 0.1      # fraction of VDD, highest passing low level
 WINDOW       = 1e-3     # s, each vector of the transient walk
 LEAD_WINDOWS = 10       # unjudged lead-in of a walk, from power-up
 HOLD_WINDOWS = 100      # settling transient of one vector, from power-up
@@ -61,9 +62,6 @@ HD     = {"agate_inv_1":   "sky130_fd_sc_hd__inv_1",
 # and -40 C took 26 s. About seven probes of 128 vectors would take
 # about a day of CPU time at sf and six hours at fs.
 MACRO_SKIPS = ("sf_n40C", "fs_n40C")
-
-GROUNDS  = ("VGND", "VNB")
-SUPPLIES = ("VPB", "VPWR")
 
 
 class VminError(Exception):
@@ -553,18 +551,13 @@ def lowest_supply(probes, dynamic):
     def failed(probe):
         return probe.static is False or (dynamic and probe.window is False)
 
-    found, below = None, None
+    found = None
     for probe in sorted(probes, key=lambda probe: -probe.mv):
         if failed(probe):
-            below = probe
-            break
+            return found, probe
         if passes(probe):
             found = probe
-    if found is None:
-        return None, below
-    below = max((probe for probe in probes if probe.mv < found.mv and failed(probe)),
-                key=lambda probe: probe.mv, default=None)
-    return found, below
+    return found, None
 
 
 @dataclasses.dataclass
@@ -802,10 +795,6 @@ def read_report(path, condition):
 # ==================================================================
 # Command line
 # ==================================================================
-
-def workers():
-    return max(1, len(os.sched_getaffinity(0)))
-
 
 def run_name():
     try:
