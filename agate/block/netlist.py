@@ -10,6 +10,7 @@ import sys
 import tomllib
 
 from agate.characterizer import spice
+from agate.characterizer.common import KIT_PREFIX
 
 # ==================================================================
 # Settings
@@ -21,11 +22,7 @@ CELLS     = "char/cells.toml"
 SUPPLIES  = ("VPWR", "VGND", "VPB", "VNB")
 OUTPUT    = "Y"
 
-# The comparison block takes the kit cell of the same function and pins
-LIBRARIES = {
-    "agate": lambda cell: cell,
-    "hd":    lambda cell: "sky130_fd_sc_hd__" + cell.removeprefix("agate_"),
-}
+LIBRARIES = ("agate", "hd")
 
 
 class BlockError(Exception):
@@ -180,7 +177,8 @@ def declarations(nets):
     return buses, scalars
 
 
-def cell_pins(cells_table):
+def cell_pins(cells_table, library="agate"):
+    # Input pins of each logic cell, and the name it is placed under
     path = pathlib.Path(cells_table)
     if not path.is_file():
         raise BlockError(f"cell table {path} is missing")
@@ -188,14 +186,19 @@ def cell_pins(cells_table):
         rows = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise BlockError(f"{path}: {error}")
-    pins = {}
+    pins, placed = {}, {}
     for cell, row in rows.items():
         if isinstance(row, dict) and "function" in row:
             inputs = sorted(set(re.findall(r"[A-Z]\w*", row["function"])))
             pins[cell] = inputs
+            placed[cell] = cell
+            if library == "hd":
+                if not row.get("hd"):
+                    raise BlockError(f"{path}: {cell} names no hd cell")
+                placed[cell] = KIT_PREFIX + row["hd"]
     if not pins:
         raise BlockError(f"{path} names no cell with a function")
-    return pins
+    return pins, placed
 
 
 def spares(leaves, row_cells):
@@ -209,8 +212,7 @@ def spares(leaves, row_cells):
     return extra
 
 
-def write_verilog(top, leaves, extra, library, source):
-    rename = LIBRARIES[library]
+def write_verilog(top, leaves, extra, placed, source):
     port_nets = []
     for port in top.ports:
         if port not in SUPPLIES:
@@ -262,7 +264,7 @@ def write_verilog(top, leaves, extra, library, source):
     lines.append("")
     for leaf in leaves + extra:
         pins = ", ".join(f".{pin}({net})" for pin, net in leaf.pins)
-        lines.append(f"    {rename(leaf.cell)} {leaf.name} ({pins});")
+        lines.append(f"    {placed[leaf.cell]} {leaf.name} ({pins});")
     lines += ["", "endmodule", ""]
     return "\n".join(lines)
 
@@ -274,7 +276,7 @@ def write_verilog(top, leaves, extra, library, source):
 def convert(netlist, library="agate", cells_table=CELLS, top=TOP):
     if library not in LIBRARIES:
         raise BlockError(f"unknown library {library} (known: {', '.join(LIBRARIES)})")
-    row_cells = cell_pins(cells_table)
+    row_cells, placed = cell_pins(cells_table, library)
     subcircuits = read_netlist(netlist)
     leaves = flatten(subcircuits, top, set(row_cells))
     if not leaves:
@@ -286,7 +288,7 @@ def convert(netlist, library="agate", cells_table=CELLS, top=TOP):
                              f"{' '.join(pin for pin, _ in leaf.pins)}, expected "
                              f"{' '.join(sorted(expected))}")
     return write_verilog(subcircuits[top], leaves, spares(leaves, row_cells),
-                         library, netlist)
+                         placed, netlist)
 
 
 def main(argv=None):

@@ -15,6 +15,8 @@ CELLS     = "char/cells.toml"
 SIGNOFF   = "signoff/library.toml"
 EXTRACTED = "build/extracted"
 
+KIT_PREFIX = "sky130_fd_sc_hd__"
+
 OUTPUT    = "Y"
 GROUNDS   = ("VGND", "VNB")
 SUPPLIES  = ("VPWR", "VPB")
@@ -82,6 +84,11 @@ class Cell:
     function:    str    # Liberty syntax, None for a cell with no logic
     loads_ff:    tuple
     description: str
+    hd:          str = ""   # nearest kit cell, without its prefix
+
+    @property
+    def kit_name(self):
+        return KIT_PREFIX + self.hd if self.hd else None
 
     @property
     def inputs(self):
@@ -113,12 +120,20 @@ def read_cells(path=CELLS):
             if float(load) not in loads:
                 raise CharError(f"{path}: {name} loads_ff does not hold verilog_load_ff")
             pins_of(row["function"])
-            cells[name] = Cell(name, row["function"], loads, description)
+            hd = row.get("hd", "")
+            if not isinstance(hd, str):
+                raise CharError(f"{path}: {name} hd is not a cell name")
+            cells[name] = Cell(name, row["function"], loads, description, hd)
         elif set(row) != {"description"}:
             raise CharError(f"{path}: {name} has settings but no function")
         else:
             cells[name] = Cell(name, None, (), description)
     return cells, float(load)
+
+
+def kit_pairs(cells):
+    # Each logic cell beside its nearest kit cell, in the table's order
+    return [(name, cell.kit_name) for name, cell in cells.items() if cell.hd]
 
 
 # ==================================================================

@@ -51,12 +51,6 @@ EXTRACTED = "build/extracted"
 WORK      = "build/vmin"
 REPORT    = "doc/vmin.rst"
 
-LEAVES = ("agate_inv_1", "agate_inv_4", "agate_nand3_1", "agate_nor3_1")
-HD     = {"agate_inv_1":   "sky130_fd_sc_hd__inv_1",
-          "agate_inv_4":   "sky130_fd_sc_hd__inv_4",
-          "agate_nand3_1": "sky130_fd_sc_hd__nand3_1",
-          "agate_nor3_1":  "sky130_fd_sc_hd__nor3_1"}
-
 # Every operating point of the macro at sf and -40 C went through the
 # transient-op fallback (four of four at 0.50 V, 273 s), and one at fs
 # and -40 C took 26 s. About seven probes of 128 vectors would take
@@ -653,11 +647,10 @@ def table_start(title, contents):
             ".. list-table::", "   :header-rows: 1", ""]
 
 
-def report(outcomes, found_conditions, run_name, load_ff):
+def report(outcomes, found_conditions, run_name, load_ff, pairs):
     table = {(outcome.subject, outcome.condition): outcome for outcome in outcomes}
     dynamic = [condition for condition in found_conditions.values() if condition.dynamic]
     static = [condition for condition in found_conditions.values() if not condition.dynamic]
-    pairs = [(ours, HD[ours]) for ours in LEAVES]
 
     def row(cells):
         return ["   * - " + cells[0]] + [f"     - {cell}" for cell in cells[1:]]
@@ -836,7 +829,8 @@ def main(argv=None):
             if name not in found:
                 raise VminError(f"no condition {name} (known: {', '.join(found)})")
         cells, load_ff = read_cells()
-        names = args.cell or [name for ours in LEAVES for name in (ours, HD[ours])] + [decode.MACRO]
+        pairs = common.kit_pairs(cells)
+        names = args.cell or [name for pair in pairs for name in pair] + [decode.MACRO]
         whole = not args.cell and not args.condition
 
         subjects = []
@@ -845,7 +839,7 @@ def main(argv=None):
             if name == decode.MACRO:
                 subjects.append(macro(netlist, args.model, pathlib.Path(args.workdir) / name))
                 continue
-            function = function_of(name, cells)
+            function = function_of(name, cells, pairs)
             subjects.append(leaf(name, function, netlist, load_ff))
 
         jobs = [(subject, found[name]) for subject in subjects for name in chosen
@@ -872,7 +866,8 @@ def main(argv=None):
 
         target = args.report or (REPORT if whole else None)
         if target:
-            text = report(outcomes, {name: found[name] for name in chosen}, name_of_run, load_ff)
+            text = report(outcomes, {name: found[name] for name in chosen}, name_of_run, load_ff,
+                          pairs)
             pathlib.Path(target).parent.mkdir(parents=True, exist_ok=True)
             pathlib.Path(target).write_text(text)
     except VminError as error:
@@ -888,9 +883,9 @@ def read_cells():
         raise VminError(str(error))
 
 
-def function_of(name, cells):
+def function_of(name, cells, pairs):
     # An hd cell takes the function of the agate cell it is compared with
-    mine = next((ours for ours, kit in HD.items() if kit == name), name)
+    mine = next((ours for ours, kit in pairs if kit == name), name)
     if mine not in cells or not cells[mine].function:
         raise VminError(f"{name} is not a logic cell of {common.CELLS}")
     return cells[mine].function
