@@ -12,7 +12,8 @@ XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG     := signoff/library.toml
 
-LOGIC      := agate_inv_1 agate_inv_4 agate_nand3_1 agate_nor3_1
+LOGIC      := agate_inv_1 agate_inv_4 agate_nand3_1 agate_nor3_1 agate_nand2_1 agate_nor2_1 \
+              agate_aoi21_1 agate_oai21_1
 PHYSICAL   := agate_tap_1 agate_fill_1 agate_fill_2 agate_fill_4
 CELLS      := $(LOGIC) $(PHYSICAL)
 DECODER    := agate_decoder_6to64
@@ -33,7 +34,8 @@ VERILOG    := $(CELLS:%=build/verilog/%.v)
 TECH_LEF   := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 BLOCK      := build/block/agate_block
 KIT_CELLS  := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand3_1 \
-              sky130_fd_sc_hd__nor3_1
+              sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 \
+              sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__o21ai_1
 CHARACTER  := agate/characterizer/characterize.py agate/characterizer/common.py \
               agate/characterizer/liberty.py agate/characterizer/spice.py \
               char/corners.toml char/cells.toml $(EXTRACTED) $(BUILT_LEF) $(CONFIG)

@@ -1,4 +1,4 @@
-* leaf_delay.sp    INV, NAND3 and NOR3 delay into four inverter loads
+* leaf_delay.sp    logic leaf delay into four inverter loads
 * run: make extract && signoff sim signoff/library.toml leaf_delay --corner ss_n40C_0v50
 *      (at tt_025C_0v50 add --at unit=1n for the 20 ns ramp of the delay table)
 
@@ -53,6 +53,52 @@ Xdrv_nor3_c  in a_nor3_c vss vss vdd vdd agate_inv_1
 Xdut_nor3_c  vss vss a_nor3_c y_nor3_c vss vss vdd vdd agate_nor3_1
 Xload_nor3_c y_nor3_c vdd vss four_loads
 
+Xdrv_nand2_a  in a_nand2_a vss vss vdd vdd agate_inv_1
+Xdut_nand2_a  a_nand2_a vdd y_nand2_a vss vss vdd vdd agate_nand2_1
+Xload_nand2_a y_nand2_a vdd vss four_loads
+Xdrv_nand2_b  in a_nand2_b vss vss vdd vdd agate_inv_1
+Xdut_nand2_b  vdd a_nand2_b y_nand2_b vss vss vdd vdd agate_nand2_1
+Xload_nand2_b y_nand2_b vdd vss four_loads
+
+Xdrv_nor2_a  in a_nor2_a vss vss vdd vdd agate_inv_1
+Xdut_nor2_a  a_nor2_a vss y_nor2_a vss vss vdd vdd agate_nor2_1
+Xload_nor2_a y_nor2_a vdd vss four_loads
+Xdrv_nor2_b  in a_nor2_b vss vss vdd vdd agate_inv_1
+Xdut_nor2_b  vss a_nor2_b y_nor2_b vss vss vdd vdd agate_nor2_1
+Xload_nor2_b y_nor2_b vdd vss four_loads
+
+Xdrv_aoi21_a1  in a_aoi21_a1 vss vss vdd vdd agate_inv_1
+Xdut_aoi21_a1  a_aoi21_a1 vdd vss y_aoi21_a1 vss vss vdd vdd agate_aoi21_1
+Xload_aoi21_a1 y_aoi21_a1 vdd vss four_loads
+Xdrv_aoi21_a2  in a_aoi21_a2 vss vss vdd vdd agate_inv_1
+Xdut_aoi21_a2  vdd a_aoi21_a2 vss y_aoi21_a2 vss vss vdd vdd agate_aoi21_1
+Xload_aoi21_a2 y_aoi21_a2 vdd vss four_loads
+Xdrv_aoi21_b1_00  in a_aoi21_b1_00 vss vss vdd vdd agate_inv_1
+Xdut_aoi21_b1_00  vss vss a_aoi21_b1_00 y_aoi21_b1_00 vss vss vdd vdd agate_aoi21_1
+Xload_aoi21_b1_00 y_aoi21_b1_00 vdd vss four_loads
+Xdrv_aoi21_b1_01  in a_aoi21_b1_01 vss vss vdd vdd agate_inv_1
+Xdut_aoi21_b1_01  vss vdd a_aoi21_b1_01 y_aoi21_b1_01 vss vss vdd vdd agate_aoi21_1
+Xload_aoi21_b1_01 y_aoi21_b1_01 vdd vss four_loads
+Xdrv_aoi21_b1_10  in a_aoi21_b1_10 vss vss vdd vdd agate_inv_1
+Xdut_aoi21_b1_10  vdd vss a_aoi21_b1_10 y_aoi21_b1_10 vss vss vdd vdd agate_aoi21_1
+Xload_aoi21_b1_10 y_aoi21_b1_10 vdd vss four_loads
+
+Xdrv_oai21_a1  in a_oai21_a1 vss vss vdd vdd agate_inv_1
+Xdut_oai21_a1  a_oai21_a1 vss vdd y_oai21_a1 vss vss vdd vdd agate_oai21_1
+Xload_oai21_a1 y_oai21_a1 vdd vss four_loads
+Xdrv_oai21_a2  in a_oai21_a2 vss vss vdd vdd agate_inv_1
+Xdut_oai21_a2  vss a_oai21_a2 vdd y_oai21_a2 vss vss vdd vdd agate_oai21_1
+Xload_oai21_a2 y_oai21_a2 vdd vss four_loads
+Xdrv_oai21_b1_01  in a_oai21_b1_01 vss vss vdd vdd agate_inv_1
+Xdut_oai21_b1_01  vss vdd a_oai21_b1_01 y_oai21_b1_01 vss vss vdd vdd agate_oai21_1
+Xload_oai21_b1_01 y_oai21_b1_01 vdd vss four_loads
+Xdrv_oai21_b1_10  in a_oai21_b1_10 vss vss vdd vdd agate_inv_1
+Xdut_oai21_b1_10  vdd vss a_oai21_b1_10 y_oai21_b1_10 vss vss vdd vdd agate_oai21_1
+Xload_oai21_b1_10 y_oai21_b1_10 vdd vss four_loads
+Xdrv_oai21_b1_11  in a_oai21_b1_11 vss vss vdd vdd agate_inv_1
+Xdut_oai21_b1_11  vdd vdd a_oai21_b1_11 y_oai21_b1_11 vss vss vdd vdd agate_oai21_1
+Xload_oai21_b1_11 y_oai21_b1_11 vdd vss four_loads
+
 * ==================================================================
 * Delays, 50% to 50%, in ns
 * ==================================================================
@@ -65,7 +111,9 @@ Xload_nor3_c y_nor3_c vdd vss four_loads
 set num_threads=1
 run
 let half = v(vdd)[0] / 2
-foreach stage inv nand3_a nand3_b nand3_c nor3_a nor3_b nor3_c
+foreach stage inv nand3_a nand3_b nand3_c nor3_a nor3_b nor3_c nand2_a nand2_b nor2_a nor2_b
++ aoi21_a1 aoi21_a2 aoi21_b1_00 aoi21_b1_01 aoi21_b1_10
++ oai21_a1 oai21_a2 oai21_b1_01 oai21_b1_10 oai21_b1_11
   meas tran rise_s trig v(a_$stage) val=$&half fall=1 targ v(y_$stage) val=$&half rise=1
   meas tran fall_s trig v(a_$stage) val=$&half rise=1 targ v(y_$stage) val=$&half fall=1
   let rise_ns = rise_s * 1e9

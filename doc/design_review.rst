@@ -52,6 +52,10 @@ became generated macros signed off at the transistor level.
 The minimum-supply sweep was checked while it was built, with ngspice
 trials of operating points and transients on the extracted macro at ss
 and -40 C, which gave three cases (N1 to N3).
+The NAND2, NOR2, AOI21 and OAI21 were checked while they were sized and
+drawn, with ngspice runs of schematic candidates and of the extracted
+cells, Magic and ``signoff`` runs, and the routed block with each as a
+spare instance, which gave three cases (P1 to P3).
 
 1. Findings
 ===========
@@ -828,3 +832,32 @@ not built yet, the work that will bring it is named.
        sweep.
      - ``test_bisected_floor_matches_the_sweep`` and
        ``test_bisected_floor_runs_operating_points_before_each_window``
+   * - P1
+     - A NAND2 of three sites holds pull-ups of at most L = 0.15 um. Its
+       low output at fs and 125 C with both inputs high is 120 mV, and
+       narrower pull-ups of 0.42 um to 0.64 um still give 54 mV to 98 mV.
+     - medium
+     - The NAND2 is four sites wide, one more than the kit's, with
+       pull-ups of L = 0.17 um and 29.5 mV of margin.
+     - ``levels_nand2_1`` of ``signoff/library.toml``
+   * - P2
+     - At the template's height, li1 cannot join the AOI21's two outputs
+       or the OAI21's inner pull-down node and outputs in four sites. The
+       contact row would rise 5 nm to 25 nm past the 1.120 um that
+       licon.9 allows.
+     - low
+     - Both cells join those nets in met1, as the NOR3 does, which takes
+       met1 tracks over the cells from the router. The cells stay at the
+       kit's four sites.
+     - the ``routed`` check, on the block that holds each cell as a spare
+       instance with every pin a port
+   * - P3
+     - Schematic candidates without drain and source areas gave edges up
+       to a fifth faster than the same sizes with them (the AOI21's rise
+       at ss, 16.2 us against 20.5 us), enough to pass a size that misses
+       25 us.
+     - medium
+     - Every committed candidate carries areas of 0.29 um times its
+       width, as the NAND3's do, and the rows of ``leaf_delay`` hold the
+       extracted cells.
+     - the ``leaf_delay`` rows of ``signoff/library.toml``

@@ -41,7 +41,8 @@ def agate_text():
 # ==================================================================
 
 def test_cell_counts(agate_text):
-    cells = [cell for cell, _ in instances(agate_text).values()]
+    cells = [cell for name, (cell, _) in instances(agate_text).items()
+             if not name.startswith("spare_")]
     # Each predecode line is driven through an inv_1 and an inv_4
     assert len(cells) == 187
     assert {cell: cells.count(cell) for cell in set(cells)} == {
@@ -60,7 +61,7 @@ def test_rows_take_their_predecode_and_enable_lines(agate_text):
 
 
 def test_ports_and_no_supply_pins(agate_text):
-    assert "module agate_block (addr, en_n, wl_n);" in agate_text
+    assert "module agate_block (addr, en_n, wl_n, spare_" in agate_text
     assert re.search(r"input\s+\[5:0\]\s+addr;", agate_text)
     assert re.search(r"output\s+\[63:0\]\s+wl_n;", agate_text)
     assert not re.search(r"\.(VPWR|VGND|VPB|VNB)\(", agate_text)
@@ -74,7 +75,16 @@ def test_hd_block_maps_every_cell():
     text = block.convert(SCHEMATIC, "hd", CELLS)
     cells = {cell for cell, _ in instances(text).values()}
     assert cells == {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4",
-                     "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__nor3_1"}
+                     "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__nor3_1",
+                     "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1",
+                     "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__o21ai_1"}
+
+
+def test_hd_block_fails_on_a_cell_with_no_hd_name(tmp_path):
+    table = tmp_path / "cells.toml"
+    table.write_text(CELLS.read_text().replace('hd          = "a21oi_1"\n', ""))
+    with pytest.raises(BlockError, match="agate_aoi21_1 names no hd cell"):
+        block.convert(SCHEMATIC, "hd", table)
 
 
 def test_block_decodes_like_the_model(agate_text, tmp_path):
@@ -118,18 +128,23 @@ endmodule
 # Unused row cells
 # ==================================================================
 
-def test_unused_row_cell_gets_a_spare_instance(tmp_path):
-    table = tmp_path / "cells.toml"
-    table.write_text(CELLS.read_text()
-                     + '\n[agate_nand2_1]\nfunction = "!(A&B)"\n')
-    text = block.convert(SCHEMATIC, "agate", table)
-    found = instances(text)
+def test_unused_row_cell_gets_a_spare_instance(agate_text):
+    found = instances(agate_text)
     assert found["spare_agate_nand2_1"] == ("agate_nand2_1", {
         "A": "spare_agate_nand2_1_A", "B": "spare_agate_nand2_1_B",
         "Y": "spare_agate_nand2_1_Y"})
-    assert re.search(r"input\s+spare_agate_nand2_1_A;", text)
-    assert re.search(r"output\s+spare_agate_nand2_1_Y;", text)
-    assert "module agate_block (addr, en_n, wl_n, spare_agate_nand2_1_A" in text
+    assert re.search(r"input\s+spare_agate_nand2_1_A;", agate_text)
+    assert re.search(r"output\s+spare_agate_nand2_1_Y;", agate_text)
+    assert "module agate_block (addr, en_n, wl_n, spare_agate_nand2_1_A" in agate_text
+
+
+def test_every_unused_logic_cell_is_a_spare(agate_text):
+    spares = sorted(cell for name, (cell, _) in instances(agate_text).items()
+                    if name.startswith("spare_"))
+    assert spares == ["agate_aoi21_1", "agate_nand2_1", "agate_nor2_1", "agate_oai21_1"]
+    assert instances(agate_text)["spare_agate_aoi21_1"][1] == {
+        "A1": "spare_agate_aoi21_1_A1", "A2": "spare_agate_aoi21_1_A2",
+        "B1": "spare_agate_aoi21_1_B1", "Y": "spare_agate_aoi21_1_Y"}
 
 
 # ==================================================================

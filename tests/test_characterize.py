@@ -70,6 +70,34 @@ def test_nand3_arcs(cells):
     assert common.unateness(cells["agate_nor3_1"], "B") == "negative_unate"
 
 
+@pytest.mark.parametrize("cell, b1_sides", [
+    ("agate_aoi21_1", {(("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0))}),
+    ("agate_oai21_1", {(("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0)), (("A1", 1), ("A2", 1))}),
+])
+def test_select_leaves_have_arcs_for_every_pin(cells, cell, b1_sides):
+    found = common.arcs(cells[cell])
+    assert {arc.pin for arc in found} == {"A1", "A2", "B1"}
+    assert {arc.side for arc in found if arc.pin == "B1" and arc.rising} == b1_sides
+    assert len([arc for arc in found if arc.pin == "A1"]) == 2
+    for pin in ("A1", "A2", "B1"):
+        assert common.unateness(cells[cell], pin) == "negative_unate"
+
+
+def test_kit_pairs_follow_the_table(cells):
+    pairs = common.kit_pairs(cells)
+    assert ("agate_aoi21_1", "sky130_fd_sc_hd__a21oi_1") in pairs
+    assert ("agate_oai21_1", "sky130_fd_sc_hd__o21ai_1") in pairs
+    assert [ours for ours, _ in pairs] == [name for name in cells if cells[name].function]
+
+
+def test_hd_name_that_is_no_string_fails(tmp_path):
+    table = tmp_path / "cells.toml"
+    table.write_text((ROOT / common.CELLS).read_text().replace('hd          = "nor2_1"',
+                                                               "hd          = 2"))
+    with pytest.raises(CharError, match="agate_nor2_1 hd is not a cell name"):
+        common.read_cells(table)
+
+
 def test_nand3_holds():
     # Each input has three side states that keep the output high
     found = common.holds(common.Cell("x", "!(A&B&C)", (1.0,), "x"))
@@ -567,7 +595,8 @@ def table_entry(path, cell, pin, kind, slew_ns, load_pf):
 
 
 @pytest.mark.parametrize("cell", ["agate_inv_1", "agate_inv_4", "agate_nand3_1",
-                                  "agate_nor3_1"])
+                                  "agate_nor3_1", "agate_nand2_1", "agate_nor2_1",
+                                  "agate_aoi21_1", "agate_oai21_1"])
 def test_verilog_delays_are_the_stated_table_entries(cell, corners, fresh):
     text = (fresh / "verilog" / f"{cell}.v").read_text()
     tt, ss = corners["tt_025C_0v50"], corners["ss_n40C_0v50"]

@@ -17,7 +17,12 @@ EXTRACTED = ROOT / "build" / "extracted"
 SIGNOFF   = ROOT / "build" / "signoff" / "library" / "spec"
 CONFIG    = ROOT / "signoff" / "library.toml"
 MODELS    = "sky130A/libs.tech/combined/sky130.lib.spice"
-CELLS     = ("agate_inv_1", "agate_nand3_1", "agate_nor3_1")
+CELLS     = ("agate_inv_1", "agate_nand3_1", "agate_nor3_1", "agate_nand2_1", "agate_nor2_1",
+             "agate_aoi21_1", "agate_oai21_1")
+STAGES    = (["inv"] + [f"{cell}_{pin}" for cell in ("nand3", "nor3") for pin in "abc"]
+             + [f"{cell}_{pin}" for cell in ("nand2", "nor2") for pin in "ab"]
+             + ["aoi21_a1", "aoi21_a2", "aoi21_b1_00", "aoi21_b1_01", "aoi21_b1_10",
+                "oai21_a1", "oai21_a2", "oai21_b1_01", "oai21_b1_10", "oai21_b1_11"])
 FIGURE    = re.compile(r"^(\w+_(?:ns|pa)) = (\S+)$", re.MULTILINE)
 
 
@@ -122,9 +127,7 @@ def test_nor3_edges_against_second_simulation(bench, second):
 
 
 def test_bench_prints_every_edge(bench):
-    stages = ["inv"] + [f"{cell}_{pin}" for cell in ("nand3", "nor3")
-                        for pin in "abc"]
-    edges = [f"{stage}_{edge}_ns" for stage in stages for edge in ("rise", "fall")]
+    edges = [f"{stage}_{edge}_ns" for stage in STAGES for edge in ("rise", "fall")]
     assert sorted(bench) == sorted(edges)
     assert all(value > 0 for value in bench.values())
 
@@ -189,7 +192,8 @@ def test_leakage_against_ground_current(leakage, tmp_path):
 
 def test_leakage_prints_every_state(leakage):
     states = ["inv_0", "inv_1"]
-    states += [f"{cell}_{a}{b}{c}" for cell in ("nand3", "nor3")
+    states += [f"{cell}_{a}{b}{c}" for cell in ("nand3", "nor3", "aoi21", "oai21")
                for a in "01" for b in "01" for c in "01"]
+    states += [f"{cell}_{a}{b}" for cell in ("nand2", "nor2") for a in "01" for b in "01"]
     assert sorted(leakage) == sorted(f"{state}_pa" for state in states)
     assert all(value > 0 for value in leakage.values())

@@ -579,7 +579,8 @@ def check_utilisation(agate, hd, tolerance):
 def report(agate, hd, agate_def, hd_def, tolerance):
     lines = [HEADER, "", "Routed block beside hd", "======================", ""]
     lines += paragraph(
-        "The routed block ``agate_block`` holds the flat netlist of ``agate_decoder_6to64``.",
+        "The routed block ``agate_block`` holds the flat netlist of ``agate_decoder_6to64``",
+        "and one spare instance of each logic cell that the decoder does not use.",
         "The agate block is placed and routed by the project's own OpenROAD script.",
         "The hd block is the same netlist with each agate cell replaced by the",
         "``sky130_fd_sc_hd`` cell of the same function, run through the stock sky130hd",

@@ -63,6 +63,10 @@ CELLS = {
     "agate_inv_4":   Cell(("A",),          lambda a: not a),
     "agate_nand3_1": Cell(("A", "B", "C"), lambda a, b, c: not (a and b and c)),
     "agate_nor3_1":  Cell(("A", "B", "C"), lambda a, b, c: not (a or b or c)),
+    "agate_nand2_1": Cell(("A", "B"),      lambda a, b: not (a and b)),
+    "agate_nor2_1":  Cell(("A", "B"),      lambda a, b: not (a or b)),
+    "agate_aoi21_1": Cell(("A1", "A2", "B1"), lambda a1, a2, b1: not ((a1 and a2) or b1)),
+    "agate_oai21_1": Cell(("A1", "A2", "B1"), lambda a1, a2, b1: not ((a1 or a2) and b1)),
 }
 
 

@@ -22,15 +22,16 @@ export NUM_CORES           = 2
 
 # The core is given as a box, because the flow's utilisation option
 # rounds the core's corner onto the site grid and loses part of a row.
-# The hd cells of the netlist cover 1012.221 um2, so 50% utilisation asks
-# for 2024.44 um2. On the unithd site (0.46 x 2.72 um) the squarest core
-# nearest to that is 16 rows (43.52 um) of 101 sites (46.46 um), or
-# 2021.94 um2 at 0.5006. The margin is 6 sites and 1 row on each side, as
-# in the agate block. make compare-block fails when the two blocks'
-# achieved utilisations drift apart, so a netlist change that moves the
-# cell area calls for new numbers here.
-export DIE_AREA            = 0 0 51.98 48.96
-export CORE_AREA           = 2.76 2.72 49.22 46.24
+# The hd cells of the netlist cover 1029.739 um2, so 50% utilisation asks
+# for 2059.48 um2. The rows and sites follow the agate block's rule, rows
+# rounded from the square root and then sites rounded from the area: 17
+# rows (46.24 um) of 97 unithd sites (44.62 um), or 2063.23 um2 at 0.4991.
+# The margin is 6 sites and 1 row on each side, as in the agate block.
+# make compare-block fails when the two blocks' achieved utilisations
+# drift apart, so a netlist change that moves the cell area calls for new
+# numbers here.
+export DIE_AREA            = 0 0 50.14 51.68
+export CORE_AREA           = 2.76 2.72 47.38 48.96
 
 # ==================================================================
 # Netlist kept as written

@@ -1,0 +1,7 @@
+* nor2_l150.spice    schematic-level agate_nor2_1 candidate, pull-downs 0.42 um, three sites
+.subckt agate_nor2_1 A B Y VGND VNB VPB VPWR
+XP1 p1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15 ad=0.2291 as=0.2291 pd=2.16 ps=2.16
+XP2 Y B p1 VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15 ad=0.2291 as=0.2291 pd=2.16 ps=2.16
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 Y B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends

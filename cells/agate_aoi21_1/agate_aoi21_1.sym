@@ -1,0 +1,43 @@
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------
+* agate_aoi21_1.sym    2-1 AND-OR-invert symbol, drive 1
+* ------------------------------------------------------------------
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -80 {}
+L 4 -100 -40 -80 -40 {}
+L 4 -100 0 -80 0 {}
+L 4 -100 40 -80 40 {}
+L 4 80 0 100 0 {}
+L 4 -20 80 -20 100 {}
+L 4 20 80 20 100 {}
+L 4 -20 -100 -20 -80 {}
+L 4 20 -100 20 -80 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=A1 dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=A2 dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=B1 dir=in}
+B 5 97.5 -2.5 102.5 2.5 {name=Y dir=out}
+B 5 -22.5 97.5 -17.5 102.5 {name=VGND dir=inout}
+B 5 17.5 97.5 22.5 102.5 {name=VNB dir=inout}
+B 5 -22.5 -102.5 -17.5 -97.5 {name=VPB dir=inout}
+B 5 17.5 -102.5 22.5 -97.5 {name=VPWR dir=inout}
+T {@symname} 0 0 0 0 0.2 0.2 {hcenter=true vcenter=true}
+T {@name} 85 -100 0 0 0.2 0.2 {}
+T {A1} -75 -40 0 0 0.15 0.15 {vcenter=true}
+T {A2} -75 0 0 0 0.15 0.15 {vcenter=true}
+T {B1} -75 40 0 0 0.15 0.15 {vcenter=true}
+T {Y} 75 0 0 1 0.15 0.15 {vcenter=true}
+T {VGND} -20 62 0 0 0.15 0.15 {hcenter=true}
+T {VNB} 20 62 0 0 0.15 0.15 {hcenter=true}
+T {VPB} -20 -75 0 0 0.15 0.15 {hcenter=true}
+T {VPWR} 20 -75 0 0 0.15 0.15 {hcenter=true}

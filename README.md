@@ -22,24 +22,37 @@ lines of the kit's `sky130_fd_sc_hd` LEF.
 | `agate_inv_4`   | Y = !A                        | four fingers of `agate_inv_1`      |     5.474 | `inv_4`         |        6.256 |
 | `agate_nand3_1` | Y = !(A & B & C)              | N 0.52/0.15 in series, P 0.79/0.18 |     5.474 | `nand3_1`       |        5.005 |
 | `agate_nor3_1`  | Y = !(A \| B \| C)            | N 0.42/0.15, P 0.79/0.15 in series |     4.379 | `nor3_1`        |        5.005 |
+| `agate_nand2_1` | Y = !(A & B)                  | N 0.52/0.15 in series, P 0.79/0.17 |     4.379 | `nand2_1`       |        3.754 |
+| `agate_nor2_1`  | Y = !(A \| B)                 | N 0.42/0.15, P 0.79/0.15 in series |     3.284 | `nor2_1`        |        3.754 |
+| `agate_aoi21_1` | Y = !((A1 & A2) \| B1)        | see below                          |     4.379 | `a21oi_1`       |        5.005 |
+| `agate_oai21_1` | Y = !((A1 \| A2) & B1)        | see below                          |     4.379 | `o21ai_1`       |        5.005 |
 | `agate_tap_1`   | ties VPB to VPWR, VNB to VGND | -                                  |     1.095 | `tapvpwrvgnd_1` |        1.251 |
 | `agate_fill_1`  | filler                        | -                                  |     1.095 | `fill_1`        |        1.251 |
 | `agate_fill_2`  | filler                        | -                                  |     2.190 | `fill_2`        |        2.502 |
 | `agate_fill_4`  | filler                        | -                                  |     4.379 | `fill_4`        |        5.005 |
 
-The NAND3 and NOR3 were sized against three figures together: the
-static levels at the skew corners, a rise of at most 25 us into four
+The AOI21 has `nfet_01v8_lvt` 0.52/0.15 for A1 and A2 in series and
+0.42/0.15 for B1, with `pfet_01v8` 0.79/0.16 for A1 and A2 in parallel
+and 0.79/0.15 for B1 in series with them. The OAI21 has `nfet_01v8_lvt`
+0.52/0.15 for all three, A1 and A2 in parallel under B1, with a
+`pfet_01v8` stack of 0.79/0.16 for A1 and A2 beside 0.79/0.17 for B1.
+
+The logic leaves were sized against three figures together: the static
+levels at the skew corners, every edge of at most 25 us into four
 `agate_inv_1` inputs at ss and -40 C, and their width. Their notes in
 `cells/<cell>/notes.rst` give the candidates and the runs behind each
 choice. The NOR3 is four sites wide with one pull-up stack. The NAND3
 stays at five sites, one more than the kit's, because pull-ups short
 enough for four sites cannot hold its low level at fs and 125 C. The
-decoder's dual-port variant, the other leaves
-(NAND2, NOR2, AOI21, OAI21, AOI22 and OAI22), the datasheets and the
-stack and energy studies are not built yet. The
-decoder's Liberty and Verilog timing views are committed, but their
-whole sign-off has not been run (section 4.5). Each of these
-is a row of the pending list, `signoff/pending`.
+NAND2 is one site wider than the kit's for the same reason. Three sites
+hold pull-ups of at most L = 0.15 um, whose low level is 120 mV there.
+The slowest edge of the NAND2, NOR2, AOI21 and OAI21 is the OAI21's rise
+from A1, 22.9 us at ss (`signoff sim signoff/library.toml leaf_delay
+--corner ss_n40C_0v50`). The decoder's dual-port variant, the AOI22 and
+OAI22, the datasheets and the stack and energy studies are not built
+yet. The decoder's Liberty and Verilog timing views are committed, but
+their whole sign-off has not been run (section 4.5). Each of these is a
+row of the pending list, `signoff/pending`.
 
 ## 2. Timing views
 
@@ -114,10 +127,15 @@ cell side merges its NPC with the next cell's strip instead of leaving a
 gap under the 0.27 um of npc.2. It keeps 0.09 um from every diffusion
 contact, because those stay inside the diffusion limits above.
 
-Cells wire in li1 and leave met1 to the router, with one exception.
-`agate_nor3_1` joins its two pull-down drains with a met1 strap on the
-0.51 um track, from x = 0.575 to 1.725 um, which is part of its Y pin.
-Its notes give the reason.
+Cells wire in li1 and leave met1 to the router, with three exceptions,
+whose notes give the reasons. `agate_nor3_1` joins its two pull-down
+drains with a met1 strap on the 0.51 um track, from x = 0.575 to
+1.725 um, which is part of its Y pin. `agate_aoi21_1` joins its pull-down
+and pull-up outputs in met1 up the 0.69 um column and along the 1.53 um
+track, as part of its Y pin. `agate_oai21_1` joins its inner pull-down
+node in met1 along the 0.51 um track (an obstruction in its LEF), and
+its Y pin runs in met1 along the top of the cell and down its right
+side.
 
 Cells are tapless. Magic's latch-up rules LU.2 and LU.3 in the kit's
 technology file reach 15 um from a tap contact, so the library's rule is
@@ -215,11 +233,12 @@ layout's bounding box, which also holds the N-well and rails that reach
 |-----------------------------------------|----------:|-----------:|----------:|
 | macro, LEF size                         |      7.82 |     195.16 |    1526.2 |
 | macro, layout (`signoff` `area_um2`)    |      8.20 |     195.64 |    1604.2 |
-| agate block, core                       |     42.32 |      42.84 |    1813.0 |
-| hd block, core                          |     46.46 |      43.52 |    2021.9 |
+| agate block, core                       |     42.78 |      42.84 |    1832.7 |
+| hd block, core                          |     44.62 |      46.24 |    2063.2 |
 
-The macro is 16% smaller than the agate block and 25% smaller than the hd
-block. It misses the 1,524 um2 that the plan set from the block of the
+The macro is 17% smaller than the agate block and 26% smaller than the hd
+block, whose cores also hold one spare of each of the four logic cells
+that the decoder does not use (17.5 um2 of agate cells). It misses the 1,524 um2 that the plan set from the block of the
 netlist without line buffers by 2.2 um2. Sixteen chains of 13 sites leave
 no gap of five sites for the fourth enable driver, which takes a row of
 its own.
@@ -669,10 +688,12 @@ and `tests/test_decode.py` fails them against its second deck
 
 The routed block `agate_block` is the decoder's flat netlist, written
 from the xschem netlist by `python3 -m agate.block.netlist` with one instance of
-every row cell that the decoder does not use (none at present). OpenROAD
+every row cell that the decoder does not use (at present `agate_nand2_1`,
+`agate_nor2_1`, `agate_aoi21_1` and `agate_oai21_1`), whose pins are
+ports of the block. OpenROAD
 places and routes it with `flow/agate_block.tcl` on a core of whole rows
 and sites, sized from the linked logic cells' area for 50% utilisation
-and as near square as the rows allow (18 rows of 92 sites at present),
+and as near square as the rows allow (18 rows of 93 sites at present),
 with a margin of 6 sites and 1 row on each side. `agate_tap_1` serves as
 both endcap and tap (`tapcell -distance 14`), and the grid has met1
 rails, met4 straps 1.6 um wide every 13.8 um for each supply, and signal
@@ -683,7 +704,7 @@ sign-off's `routed` check runs DRC and LVS on it.
 The same netlist in the hd cells of the same functions goes through the
 stock sky130hd platform of OpenROAD-flow-scripts (`flow/hd/`), with
 synthesis skipped and every repair step that has a switch turned off.
-Its core is given as a box (16 rows of 101 unithd sites) worked out in
+Its core is given as a box (17 rows of 97 unithd sites) worked out in
 the same way from the hd cells' area, because the platform's utilisation
 option moves the core onto the site grid and loses part of a row.
 `make compare-block` runs it and writes `doc/block_comparison.rst`, from
@@ -692,14 +713,14 @@ utilisations (logic cell area over core area) differ by more than 0.01.
 
 | figure                    |  agate |     hd |
 |---------------------------|-------:|-------:|
-| core area, um2            | 1813.0 | 2021.9 |
-| logic cell area, um2      |  903.2 | 1012.2 |
-| utilisation               |  0.498 |  0.501 |
-| signal wire length, um    | 2428.9 | 2365.5 |
+| core area, um2            | 1832.7 | 2063.2 |
+| logic cell area, um2      |  919.6 | 1029.7 |
+| utilisation               |  0.502 |  0.499 |
+| signal wire length, um    | 2544.4 | 2399.8 |
 
-At equal utilisation the agate block's core is 10% smaller than the hd
-block's and its cells 11% smaller, while its signal wire is 3% longer,
-with more on met2 and met3 and less on met1.
+At equal utilisation the agate block's core is 11% smaller than the hd
+block's and its cells 11% smaller, while its signal wire is 6% longer,
+with more on met2 and met3 and about the same on met1.
 
 ## 6. Minimum supply
 
@@ -891,8 +912,9 @@ which holds the operating point of every input vector of each extracted
 logic cell within 0.1 VDD of its rail at 0.50 V, at tt, ss, ff, sf and fs
 and at -40 C and 125 C. It also runs the `leaf_delay` deck
 (`benches/leaf_delay.sp`) at both signed-off corners, which holds the
-rise of the NAND3 and the NOR3 into four `agate_inv_1` inputs to at most
-25 us for each input. The `leaf_leakage` deck
+rise and the fall of every multi-input leaf into four `agate_inv_1`
+inputs to at most 25 us for each input, and for B1 of the AOI21 and
+OAI21 at each side state that passes it. The `leaf_leakage` deck
 (`benches/leaf_leakage.sp`) reports the supply current of every input
 state without a limit. It is a bench of `signoff/library.toml`, but no
 row uses it, so the sign-off does not run it and says so in a note.
@@ -905,6 +927,12 @@ tests' decks also take the configured gmin. Without it, the second deck
 of the NOR3 delay gave a rise 5.8% faster than the `leaf_delay` figure
 that the sign-off judges, and the test now reads that figure from the
 sign-off's own run instead of running the deck again.
+
+The library's planted faults are patches under `tests/faults/` that the
+`faults` check applies to a copy of the project. `nand3_inner_cut` cuts
+the NAND3's stack between B and C, and `aoi21_pin_swap` and
+`oai21_pin_swap` swap the A1 and B1 pin labels of the AOI21 and OAI21.
+`lvs` of the cell must fail on each.
 
 Every simulation of the sign-off, and the characteriser, runs with
 `gmin=1e-18` from the `[spice]` table of
