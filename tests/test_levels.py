@@ -102,6 +102,19 @@ def test_cell_functions():
     assert [nor3.output(vector) for vector in nor3.vectors()] == [True] + [False] * 7
 
 
+def test_cell_functions_agree_with_the_cell_table():
+    # The bench's own lambdas against the Liberty functions of
+    # char/cells.toml, vector by vector, for every logic cell
+    table, _ = common.read_cells(ROOT / common.CELLS)
+    logic = sorted(name for name, cell in table.items() if cell.function)
+    assert sorted(levels.CELLS) == logic
+    for name in logic:
+        cell = levels.CELLS[name]
+        assert cell.inputs == table[name].inputs
+        for vector in cell.vectors():
+            assert cell.output(vector) == table[name].output(dict(zip(cell.inputs, vector)))
+
+
 def test_missing_netlist_fails(tmp_path, capsys):
     code = levels.main(["--cell", "agate_inv_1", "--netlist",
                         str(tmp_path / "agate_inv_1.spice"),
