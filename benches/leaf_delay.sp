@@ -104,7 +104,9 @@ Xload_oai21_b1_11 y_oai21_b1_11 vdd vss four_loads
 * ==================================================================
 
 * The ramp rises first, so the driver's output falls and every cell's
-* output rises on the first edge and falls on the second
+* output rises on the first edge and falls on the second. A failed
+* measure keeps the vector of the stage before, so each stage starts
+* with none, and a stage whose output never crosses prints no figure.
 .tran {unit} {2 * hold}
 
 .control
@@ -114,6 +116,7 @@ let half = v(vdd)[0] / 2
 foreach stage inv nand3_a nand3_b nand3_c nor3_a nor3_b nor3_c nand2_a nand2_b nor2_a nor2_b
 + aoi21_a1 aoi21_a2 aoi21_b1_00 aoi21_b1_01 aoi21_b1_10
 + oai21_a1 oai21_a2 oai21_b1_01 oai21_b1_10 oai21_b1_11
+  unlet rise_s fall_s rise_ns fall_ns
   meas tran rise_s trig v(a_$stage) val=$&half fall=1 targ v(y_$stage) val=$&half rise=1
   meas tran fall_s trig v(a_$stage) val=$&half rise=1 targ v(y_$stage) val=$&half fall=1
   let rise_ns = rise_s * 1e9

@@ -55,7 +55,7 @@ and -40 C, which gave three cases (N1 to N3).
 The NAND2, NOR2, AOI21 and OAI21 were checked while they were sized and
 drawn, with ngspice runs of schematic candidates and of the extracted
 cells, Magic and ``signoff`` runs, and the routed block with each as a
-spare instance, which gave three cases (P1 to P3).
+spare instance, which gave four cases (P1 to P4).
 
 1. Findings
 ===========
@@ -861,3 +861,13 @@ not built yet, the work that will bring it is named.
        width, as the NAND3's do, and the rows of ``leaf_delay`` hold the
        extracted cells.
      - the ``leaf_delay`` rows of ``signoff/library.toml``
+   * - P4
+     - The ``leaf_delay`` deck reuses one measure vector for every stage,
+       and a measure that fails keeps the value of the stage before. A
+       run with the hd cells in place of the new leaves printed the NOR2's
+       figures again for the AOI21 stages whose outputs did not cross.
+     - high
+     - Each stage unsets the vectors before it measures, so a stage whose
+       output never crosses prints an empty figure, which the sign-off
+       cannot read as met. No run of the agate cells had a failed measure.
+     - ``test_stage_that_never_switches_prints_no_figure``

@@ -132,6 +132,23 @@ def test_bench_prints_every_edge(bench):
     assert all(value > 0 for value in bench.values())
 
 
+def test_stage_that_never_switches_prints_no_figure(tmp_path):
+    # A NAND2 whose output is held low by a resistor never rises, and its
+    # rows must not take the figures of the stage before
+    stuck = tmp_path / "stuck.spice"
+    stuck.write_text(".subckt agate_nand2_1 A B Y VGND VNB VPB VPWR\n"
+                     "R1 Y VGND 1k\n.ends\n")
+    deck = bench_deck("leaf_delay", "tt", 25,
+                      cells=[cell for cell in CELLS if cell != "agate_nand2_1"])
+    deck = deck.replace(".param unit  = 100n", ".param unit  = 1n")
+    deck = deck.replace("\n.param vdd = 0.5", f'\n.param vdd = 0.5\n.include "{stuck}"', 1)
+    done = ngspice(tmp_path, deck)
+    figures = dict(FIGURE.findall(done.stdout))
+    assert "nand2_a_rise_ns" not in figures and "nand2_b_fall_ns" not in figures
+    assert "nor3_c_rise_ns" in figures and "nor2_a_rise_ns" in figures
+    assert re.search(r"^nand2_a_rise_ns =\s*$", done.stdout, re.MULTILINE)
+
+
 def test_bench_without_nor3_netlist_prints_no_figure(tmp_path):
     done = ngspice(tmp_path, bench_deck("leaf_delay", "ss", -40, cells=CELLS[:2]))
     assert "nor3_a_rise_ns =" not in done.stdout
