@@ -864,8 +864,10 @@ not built yet, the work that will bring it is named.
    * - P4
      - The ``leaf_delay`` deck reuses one measure vector for every stage,
        and a measure that fails keeps the value of the stage before. A
-       run with the hd cells in place of the new leaves printed the NOR2's
-       figures again for the AOI21 stages whose outputs did not cross.
+       run at tt with the hd cells in place of the NAND2, NOR2, AOI21
+       and OAI21, whose slowest edges outlast the 3 us window, printed the
+       stage before's figures for each stage that did not cross (the
+       NOR2's B figures for the AOI21's A1).
      - high
      - Each stage unsets the vectors before it measures, so a stage whose
        output never crosses prints an empty figure, which the sign-off
