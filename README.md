@@ -742,7 +742,8 @@ decode bench (section 4.4).
 
 The table gives the minimum supply of each cell at the two signed-off
 corners, with what set it (the static floor or the 1 ms window), from
-`make vmin` on commit 0f9b12b.
+`make vmin` started on commit b861773 with the changes that were then
+committed as 878d2f0 and cf46f6c (53 minutes on eight cores).
 
 | cell                  | tt, 25 C | set by       | ss, -40 C | set by | hd cell    | hd at tt | hd at ss |
 |-----------------------|---------:|--------------|----------:|--------|------------|---------:|---------:|
@@ -750,6 +751,10 @@ corners, with what set it (the static floor or the 1 ms window), from
 | `agate_inv_4`         |   0.17 V | static floor |    0.32 V | window | `inv_4`    |   0.24 V |   0.54 V |
 | `agate_nand3_1`       |   0.16 V | static floor |    0.39 V | window | `nand3_1`  |   0.29 V |   0.57 V |
 | `agate_nor3_1`        |   0.17 V | static floor |    0.36 V | window | `nor3_1`   |   0.33 V |   0.61 V |
+| `agate_nand2_1`       |   0.15 V | static floor |    0.37 V | window | `nand2_1`  |   0.28 V |   0.57 V |
+| `agate_nor2_1`        |   0.17 V | static floor |    0.36 V | window | `nor2_1`   |   0.31 V |   0.59 V |
+| `agate_aoi21_1`       |   0.18 V | static floor |    0.37 V | window | `a21oi_1`  |   0.31 V |   0.60 V |
+| `agate_oai21_1`       |   0.17 V | static floor |    0.37 V | window | `o21ai_1`  |   0.31 V |   0.60 V |
 | `agate_decoder_6to64` |   0.17 V | static floor |    0.41 V | window | -          |        - |        - |
 
 The agate leaves reach their static floor at tt, where their transients
@@ -774,12 +779,21 @@ The table gives the static floor alone at the skew corners.
 | `nand3_1`             |    0.38 V |    0.22 V |    0.20 V |    0.39 V |
 | `agate_nor3_1`        |    0.29 V |    0.19 V |    0.31 V |    0.47 V |
 | `nor3_1`              |    0.44 V |    0.30 V |    0.09 V |    0.28 V |
+| `agate_nand2_1`       |    0.26 V |    0.12 V |    0.26 V |    0.47 V |
+| `nand2_1`             |    0.38 V |    0.22 V |    0.10 V |    0.35 V |
+| `agate_nor2_1`        |    0.27 V |    0.14 V |    0.31 V |    0.47 V |
+| `nor2_1`              |    0.42 V |    0.26 V |    0.10 V |    0.29 V |
+| `agate_aoi21_1`       |    0.27 V |    0.15 V |    0.31 V |    0.49 V |
+| `a21oi_1`             |    0.42 V |    0.26 V |    0.10 V |    0.35 V |
+| `agate_oai21_1`       |    0.28 V |    0.16 V |    0.29 V |    0.48 V |
+| `o21ai_1`             |    0.42 V |    0.27 V |    0.12 V |    0.36 V |
 | `agate_decoder_6to64` |   not run |    0.16 V |   not run |    0.48 V |
 
 At fs and 125 C the agate leaves hold their low level only down to
-0.47 V to 0.48 V, the same limit that kept the NAND3 at five sites
-(section 1). That leaves 20 mV to 30 mV of supply below 0.50 V, where
-the hd cells keep 110 mV or more. The sweep judges only the macro's
+0.47 V to 0.49 V, the same limit that kept the NAND3 at five sites and
+the NAND2 at four (section 1). That leaves 10 mV to 30 mV of supply
+below 0.50 V, where the hd cells keep 110 mV or more. The AOI21 keeps
+the least, in line with its 15.8 mV of level margin at 0.50 V. The sweep judges only the macro's
 wordlines, so its internal nets may leave the bounds, and at sf and
 125 C its floor of 0.16 V lies below that of its NOR3 (0.19 V).
 
