@@ -979,34 +979,38 @@ macro to its driver's `max_capacitance` (section 4.3).
 
 CI must end within 60 minutes on 2 to 8 cores, and the project's own
 target is 40 minutes on 2 cores. The table gives the wall time of each
-step of `.ci/run` and of each part of `make check` on a clean clone with
-an empty `HOME`, on 2 cores (`rm -rf ../main-ci2 && git clone -q .
-../main-ci2 && cd ../main-ci2 && HOME=$(mktemp -d) CI=true taskset -c
-0,1 bash .ci/run`) at e705f2a, and on 8 cores (the same without
-`taskset`, in `../main-ci`) at ad3135e, before the minimum-supply tests
-were added. During the 2-core run, two ngspice runs of an earlier
-trial, left running and not pinned to any core, ran on the machine, and
-nothing else did.
+step of `.ci/run` and of each part of `make check` on a clean clone of
+a8d0e7c with an empty `HOME`, on 2 cores (`rm -rf ../main-ci2 && git
+clone -q . ../main-ci2 && cd ../main-ci2 && HOME=$(mktemp -d) CI=true
+taskset -c 0,1 bash .ci/run`) and then on 8 cores (the same without
+`taskset`, in `../main-ci`). Nothing else ran on the machine during
+either run.
 
 | step                                                         |           2 cores |           8 cores |
 |--------------------------------------------------------------|------------------:|------------------:|
-| install and tool versions                                    |               4 s |               7 s |
-| build: leaves, macro layout, GDS, LEF, extraction            |              20 s |              23 s |
-| leaf Liberty, two corners                                    |              33 s |              34 s |
-| routed block                                                 |              28 s |              38 s |
-| decoder sign-off (`make signoff-decoder`)                    |            1756 s |            1425 s |
-| of which `spec`, decode sessions with the stand-in's toggles |             614 s |             920 s |
-| of which `logic`, 129 vectors at both corners                |            1740 s |            1406 s |
-| library sign-off (`make signoff-library`)                    |              60 s |              35 s |
-| stand-in, top, top DRC, loads, licon.9                       |              23 s |              25 s |
-| tests (490 at e705f2a, 447 at ad3135e)                       |             298 s |             191 s |
-| total                                                        | 2222 s (37.0 min) | 1778 s (29.6 min) |
+| install and tool versions                                    |               5 s |               8 s |
+| build: leaves, macro layout, GDS, LEF, extraction            |              33 s |              19 s |
+| leaf Liberty, two corners                                    |             119 s |              51 s |
+| routed block                                                 |              29 s |              30 s |
+| decoder sign-off (`make signoff-decoder`)                    |            1633 s |            1091 s |
+| of which `spec`, decode sessions with the stand-in's toggles |             598 s |             634 s |
+| of which `logic`, 129 vectors at both corners                |            1603 s |            1076 s |
+| library sign-off (`make signoff-library`)                    |             129 s |              81 s |
+| stand-in, top, top DRC, loads, licon.9                       |              22 s |              24 s |
+| tests (502, one skipped)                                     |             298 s |             366 s |
+| total                                                        | 2268 s (37.8 min) | 1670 s (27.8 min) |
+
+The NAND2, NOR2, AOI21 and OAI21 took the leaf Liberty on 2 cores from
+33 s at e705f2a to 119 s, most of it for the AOI21 and OAI21, whose B1
+has three side states, and the library sign-off from 60 s to 129 s. On
+8 cores the tests took 366 s against 298 s on 2 cores, and the cause
+was not looked into.
 
 Signoff runs `spec` and `logic` side by side, so on 2 cores the
 decoder sign-off takes about half their CPU time together, and `logic`
-alone holds it for 1740 s. That check is signoff's, with the project's
+alone holds it for 1603 s. That check is signoff's, with the project's
 129 vectors at 200 us each, and is left as it is. On 8 cores `spec`
-took longer than on 2 (920 s against 614 s) while `logic` ran beside it
+took longer than on 2 (634 s against 598 s) while `logic` ran beside it
 on the other cores, and the cause was not looked into. The decode sessions
 of `spec` were cut by the KLU solver (section 4.8), and the library
 sign-off from 224 s to 67 s on 2 cores at 9190d08, mostly because the `levels`
