@@ -7,10 +7,8 @@ import dataclasses
 import pathlib
 import re
 import sys
-import tomllib
 
-from agate.characterizer import spice
-from agate.characterizer.common import KIT_PREFIX
+from agate.characterizer import common, spice
 
 # ==================================================================
 # Settings
@@ -179,25 +177,22 @@ def declarations(nets):
 
 def cell_pins(cells_table, library="agate"):
     # Input pins of each logic cell, and the name it is placed under
-    path = pathlib.Path(cells_table)
-    if not path.is_file():
-        raise BlockError(f"cell table {path} is missing")
     try:
-        rows = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise BlockError(f"{path}: {error}")
+        cells, _ = common.read_cells(cells_table)
+    except common.CharError as error:
+        raise BlockError(f"cell table {error}")
     pins, placed = {}, {}
-    for cell, row in rows.items():
-        if isinstance(row, dict) and "function" in row:
-            inputs = sorted(set(re.findall(r"[A-Z]\w*", row["function"])))
-            pins[cell] = inputs
-            placed[cell] = cell
-            if library == "hd":
-                if not row.get("hd"):
-                    raise BlockError(f"{path}: {cell} names no hd cell")
-                placed[cell] = KIT_PREFIX + row["hd"]
+    for name, cell in cells.items():
+        if not cell.function:
+            continue
+        pins[name] = sorted(cell.inputs)
+        placed[name] = name
+        if library == "hd":
+            if not cell.hd:
+                raise BlockError(f"{cells_table}: {name} names no hd cell")
+            placed[name] = cell.kit_name
     if not pins:
-        raise BlockError(f"{path} names no cell with a function")
+        raise BlockError(f"{cells_table} names no cell with a function")
     return pins, placed
 
 
