@@ -114,7 +114,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -40 0 0 {name=M3
 L=0.15
-W=0.42
+W=0.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -20,11 +20,11 @@ set a2_gate 1.270
 # Pull-downs
 # ==================================================================
 
-# VGND | B1 | Y | A1 | n1 | A2 | VGND, 0.42 um under B1 and 0.52 um
-# under the stack
-agate::rect ndiff 0.135 0.235 0.680 0.655
-agate::rect ndiff 0.680 0.235 1.705 0.755
-agate::gate nmoslvt $b1_gate 0.150 0.235 0.655 0.105 0.870
+# VGND | B1 | Y | A1 | n1 | A2 | VGND, all 0.52 um. The diffusion has
+# no step, because one beside the Y contact would lie within 0.25 um of
+# the A1 gate (poly.7) or 0.075 um of the B1 poly (poly.4).
+agate::rect ndiff 0.135 0.235 1.705 0.755
+agate::gate nmoslvt $b1_gate 0.150 0.235 0.755 0.105 0.870
 agate::gate nmoslvt $a1_gate 0.150 0.235 0.755 0.105 0.870
 agate::gate nmoslvt $a2_gate 0.150 0.235 0.755 0.105 0.870
 
