@@ -317,9 +317,13 @@ signoff-decoder: $(SIGNED_OFF)
 signoff-library: $(SIGNED_OFF)
 	signoff run $(CONFIG)
 
-# licon.9 is in neither the kit's deck nor Magic's rules
-rules: layouts
+# licon.9 is in neither the kit's deck nor Magic's rules. poly.7 is not
+# in the deck that signoff runs, and Magic's rules report no error for a
+# diffusion step 0.15 um beside a gate, so the cells, the macro and the
+# routed block are checked for it here.
+rules: layouts build/gds/$(DECODER).gds $(BLOCK).gds
 	$(PYTHON) -m agate.verify.licon9 $(GDS) --tap build/gds/agate_tap_1.gds
+	$(PYTHON) -m agate.verify.poly7 $(GDS) build/gds/$(DECODER).gds $(BLOCK).gds
 
 # The minimum-supply tests probe the hd inverter at ss
 test: build/extracted/sky130_fd_sc_hd__inv_1.spice

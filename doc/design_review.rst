@@ -56,6 +56,9 @@ The NAND2, NOR2, AOI21 and OAI21 were checked while they were sized and
 drawn, with ngspice runs of schematic candidates and of the extracted
 cells, Magic and ``signoff`` runs, and the routed block with each as a
 spare instance, which gave four cases (P1 to P4).
+A report on the cells, the abutment array and the routed block, with
+the kit's KLayout rule poly.7 as its older deck codes it, gave one more
+case (K1).
 
 1. Findings
 ===========
@@ -873,3 +876,18 @@ not built yet, the work that will bring it is named.
        output never crosses prints an empty figure, which the sign-off
        cannot read as met. No run of the agate cells had a failed measure.
      - ``test_stage_that_never_switches_prints_no_figure``
+   * - K1
+     - The AOI21's N diffusion was 0.42 um high under B1 and 0.52 um
+       under the A1 and A2 stack. Its step faced the A1 gate 0.15 um
+       away, under the 0.25 um source/drain length of poly.7. The report
+       counted it once in the cell, 29 times in the abutment array and
+       once in the routed block. ``signoff run`` passed it, because its
+       KLayout deck does not code poly.7 and Magic's rules report no
+       error there.
+     - high
+     - The B1 pull-down is 0.52 um, so the diffusion has no step. No
+       step fits in the 0.28 um between the B1 and A1 gates. The worst
+       level margin stays 15.8 mV. ``python3 -m agate.verify.poly7``
+       (``make rules``) checks the rule on the cells, the macro and the
+       routed block.
+     - ``tests/test_poly7.py``; ``make rules``

@@ -32,7 +32,7 @@ lines of the kit's `sky130_fd_sc_hd` LEF.
 | `agate_fill_4`  | filler                        | -                                  |     4.379 | `fill_4`        |        5.005 |
 
 The AOI21 has `nfet_01v8_lvt` 0.52/0.15 for A1 and A2 in series and
-0.42/0.15 for B1, with `pfet_01v8` 0.79/0.16 for A1 and A2 in parallel
+0.52/0.15 for B1, with `pfet_01v8` 0.79/0.16 for A1 and A2 in parallel
 and 0.79/0.15 for B1 in series with them. The OAI21 has `nfet_01v8_lvt`
 0.52/0.15 for all three, A1 and A2 in parallel under B1, with a
 `pfet_01v8` stack of 0.79/0.16 for A1 and A2 beside 0.79/0.17 for B1.
@@ -825,7 +825,7 @@ The sources and committed views are placed as follows.
 | `agate/macro/`         | layout generator, decode bench and its session with the stand-in, line loads, the macro's characteriser, Liberty and Verilog writers and its Liberty stand-in |
 | `agate/block/`         | the routed block's netlist (`netlist.py`) and its area and wire measurement (`stats.py`) |
 | `layout/`              | the macro's generated layout Tcl                           |
-| `agate/verify/`        | the project's `levels` and licon.9 checks, and the kit's DRC deck on the routed top |
+| `agate/verify/`        | the project's `levels`, licon.9 and poly.7 checks, and the kit's DRC deck on the routed top |
 | `agate/studies/`       | hd comparison and the minimum-supply sweep                 |
 | `char/`                | corner table, cell functions and index grids, the macro's grid |
 | `benches/`             | ngspice decks of the benches                               |
@@ -915,7 +915,7 @@ after the tool check.
 then the macro's Liberty stand-in (`make standin`, section 4.6), the
 routed top and the kit's DRC deck on its GDS (`make top` and
 `make top-drc`, section 4.7), the line loads (`make loads`), the
-project's licon.9 check (`make rules`) and the Python tests. Some tests
+project's licon.9 and poly.7 checks (`make rules`) and the Python tests. Some tests
 read the sign-off's run folders under `build/signoff/` rather than run
 the same simulation again, so `make test` follows `make signoff`. Only a run whose last
 line is `SIGNOFF PASS` is signed off. While the pending list holds a row,
@@ -958,6 +958,16 @@ The licon.9 check (`python3 -m agate.verify.licon9`) keeps every poly contact
 0.11 um from PSDM on each cell's GDS, alone and between two taps, because
 neither the kit's KLayout deck nor Magic's rules check it against the
 implant that mask hints draw.
+
+The poly.7 check (`python3 -m agate.verify.poly7`) holds every
+source/drain length to at least 0.25 um on the GDS of each cell, of the
+macro and of the routed block. It measures each diffusion edge that
+faces a gate square to the gate's edge, as the kit's older KLayout deck
+(`sky130A.lydrc`) does, so a step in the diffusion beside a gate counts.
+The deck that signoff's `drc` runs (`sky130A_mr.drc`) does not code
+poly.7, and Magic's rules report no error for a diffusion step 0.15 um
+beside a gate. `make rules` gives 0.265 um as the least length in the
+library.
 
 `make check` also runs `signoff run signoff/decoder.toml`, which holds
 the decoder's layout (DRC, LVS, extraction, LEF, originality and the
