@@ -742,8 +742,7 @@ decode bench (section 4.4).
 
 The table gives the minimum supply of each cell at the two signed-off
 corners, with what set it (the static floor or the 1 ms window), from
-`make vmin` started on commit b861773 with the changes that were then
-committed as 878d2f0 and cf46f6c (53 minutes on eight cores).
+`make vmin` on commit bf6e4d1 (39 minutes on eight cores).
 
 | cell                  | tt, 25 C | set by       | ss, -40 C | set by | hd cell    | hd at tt | hd at ss |
 |-----------------------|---------:|--------------|----------:|--------|------------|---------:|---------:|
@@ -783,7 +782,7 @@ The table gives the static floor alone at the skew corners.
 | `nand2_1`             |    0.38 V |    0.22 V |    0.10 V |    0.35 V |
 | `agate_nor2_1`        |    0.27 V |    0.14 V |    0.31 V |    0.47 V |
 | `nor2_1`              |    0.42 V |    0.26 V |    0.10 V |    0.29 V |
-| `agate_aoi21_1`       |    0.27 V |    0.15 V |    0.31 V |    0.49 V |
+| `agate_aoi21_1`       |    0.27 V |    0.15 V |    0.29 V |    0.49 V |
 | `a21oi_1`             |    0.42 V |    0.26 V |    0.10 V |    0.35 V |
 | `agate_oai21_1`       |    0.28 V |    0.16 V |    0.29 V |    0.48 V |
 | `o21ai_1`             |    0.42 V |    0.27 V |    0.12 V |    0.36 V |
@@ -915,9 +914,10 @@ after the tool check.
 then the macro's Liberty stand-in (`make standin`, section 4.6), the
 routed top and the kit's DRC deck on its GDS (`make top` and
 `make top-drc`, section 4.7), the line loads (`make loads`), the
-project's licon.9 and poly.7 checks (`make rules`) and the Python tests. Some tests
-read the sign-off's run folders under `build/signoff/` rather than run
-the same simulation again, so `make test` follows `make signoff`. Only a run whose last
+project's licon.9 and poly.7 checks (`make rules`) and the Python
+tests. Some tests read the sign-off's run folders under `build/signoff/`
+rather than run the same simulation again, so `make test` follows
+`make signoff`. Only a run whose last
 line is `SIGNOFF PASS` is signed off. While the pending list holds a row,
 the run ends with `SIGNOFF OPEN`, which is not a sign-off.
 
