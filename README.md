@@ -990,7 +990,7 @@ macro to its driver's `max_capacitance` (section 4.3).
 CI must end within 60 minutes on 2 to 8 cores, and the project's own
 target is 40 minutes on 2 cores. The table gives the wall time of each
 step of `.ci/run` and of each part of `make check` on a clean clone of
-a8d0e7c with an empty `HOME`, on 2 cores (`rm -rf ../main-ci2 && git
+8afc9a1 with an empty `HOME`, on 2 cores (`rm -rf ../main-ci2 && git
 clone -q . ../main-ci2 && cd ../main-ci2 && HOME=$(mktemp -d) CI=true
 taskset -c 0,1 bash .ci/run`) and then on 8 cores (the same without
 `taskset`, in `../main-ci`). Nothing else ran on the machine during
@@ -998,30 +998,27 @@ either run.
 
 | step                                                         |           2 cores |           8 cores |
 |--------------------------------------------------------------|------------------:|------------------:|
-| install and tool versions                                    |               5 s |               8 s |
-| build: leaves, macro layout, GDS, LEF, extraction            |              33 s |              19 s |
-| leaf Liberty, two corners                                    |             119 s |              51 s |
-| routed block                                                 |              29 s |              30 s |
-| decoder sign-off (`make signoff-decoder`)                    |            1633 s |            1091 s |
-| of which `spec`, decode sessions with the stand-in's toggles |             598 s |             634 s |
-| of which `logic`, 129 vectors at both corners                |            1603 s |            1076 s |
-| library sign-off (`make signoff-library`)                    |             129 s |              81 s |
-| stand-in, top, top DRC, loads, licon.9                       |              22 s |              24 s |
-| tests (502, one skipped)                                     |             298 s |             366 s |
-| total                                                        | 2268 s (37.8 min) | 1670 s (27.8 min) |
+| install and tool versions                                    |               7 s |               6 s |
+| build: leaves, macro layout, GDS, LEF, extraction            |              32 s |              17 s |
+| leaf Liberty, two corners                                    |             100 s |              40 s |
+| routed block                                                 |              28 s |              25 s |
+| decoder sign-off (`make signoff-decoder`)                    |            1462 s |             975 s |
+| of which `spec`, decode sessions with the stand-in's toggles |             596 s |             592 s |
+| of which `logic`, 129 vectors at both corners                |            1446 s |             961 s |
+| library sign-off (`make signoff-library`)                    |             118 s |              61 s |
+| stand-in, top, top DRC, loads, licon.9 and poly.7            |              19 s |              20 s |
+| tests (517, one skipped)                                     |             287 s |             238 s |
+| total                                                        | 2053 s (34.2 min) | 1382 s (23.0 min) |
 
-The NAND2, NOR2, AOI21 and OAI21 took the leaf Liberty on 2 cores from
-33 s at e705f2a to 119 s, most of it for the AOI21 and OAI21, whose B1
-has three side states, and the library sign-off from 60 s to 129 s. On
-8 cores the tests took 366 s against 298 s on 2 cores, and the cause
-was not looked into.
+The same runs on a8d0e7c took 2268 s on 2 cores and 1670 s on 8. Of the
+change since, only the poly.7 check (1 s in `make rules`) and its 15
+tests add to what CI runs. Why the later runs were faster was not looked
+into, and the spread between runs of one commit was not measured.
 
 Signoff runs `spec` and `logic` side by side, so on 2 cores the
 decoder sign-off takes about half their CPU time together, and `logic`
-alone holds it for 1603 s. That check is signoff's, with the project's
-129 vectors at 200 us each, and is left as it is. On 8 cores `spec`
-took longer than on 2 (634 s against 598 s) while `logic` ran beside it
-on the other cores, and the cause was not looked into. The decode sessions
+alone holds it for 1446 s. That check is signoff's, with the project's
+129 vectors at 200 us each, and is left as it is. The decode sessions
 of `spec` were cut by the KLU solver (section 4.8), and the library
 sign-off from 224 s to 67 s on 2 cores at 9190d08, mostly because the `levels`
 bench, which signoff runs at both signed-off corners, now loads the
